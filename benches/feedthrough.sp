@@ -1,0 +1,53 @@
+Nephold hold feedthrough
+.include $ROOT/benches/harness.inc
+.include $ROOT/benches/keepers.inc
+
+* quiet inputs with a differential AC term
+vsourcep sourcep 0 dc {vcm} ac 0.5
+vsourcen sourcen 0 dc {vcm} ac 0.5 180
+
+* reset throughout, so the code stays at 32
+vreset rst_n 0 0
+vholdcmp hold_cmp 0 0
+
+* opens the body switches when its resistance is lowered
+rtie xdut.phi_b tie 1e12
+vtie tie 0 0
+
+.control
+set num_threads=1
+
+* short transient into the hold phase of clock 4
+save v(xdut.holdp) v(xdut.holdn) v(xdut.xcore.xsamplerp.gate) v(xdut.xcore.xsamplern.gate)
++ @m.xdut.xfollowerp.xms.msky130_fd_pr__nfet_01v8[id] @m.xdut.xfollowern.xms.msky130_fd_pr__nfet_01v8[id]
+tran 10p 19.5n 0 10p
+.include $ROOT/benches/opcheck.inc
+alter vkeepholdp dc = $tran_holdp
+alter vkeepholdn dc = $tran_holdn
+
+* operating point against the transient
+op
+let error_hold = max(abs(v(xdut.holdp) - $tran_holdp), abs(v(xdut.holdn) - $tran_holdn))
+let error_sink = max(abs(@m.xdut.xfollowerp.xms.msky130_fd_pr__nfet_01v8[id]/$tran_sinkp - 1), abs(@m.xdut.xfollowern.xms.msky130_fd_pr__nfet_01v8[id]/$tran_sinkn - 1))
+echo "op_hold_error_mv = $&error_hold"
+if error_hold > 5e-3
+  echo "Error: hold nodes in the operating point differ from the transient"
+  quit 1
+end
+if error_sink > 0.05
+  echo "Error: sink currents in the operating point differ from the transient"
+  quit 1
+end
+
+* body switch working
+ac lin 1 122e6 122e6
+let gain = db(mag(v(outp) - v(outn)))
+echo "feedthrough_db = $&gain"
+
+* body switch held open
+alter rtie = 1
+ac lin 1 122e6 122e6
+let gain_open = db(mag(v(outp) - v(outn)))
+echo "feedthrough_open_db = $&gain_open"
+.endc
+.end

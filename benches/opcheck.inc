@@ -1,0 +1,15 @@
+* compare the operating point with the end of the transient
+* Call with the transient plot current; leaves opcheck_fail set to 1 on a mismatch.
+let last = length(time) - 1
+let tran_holdp = v(xdut.holdp)[last]
+let tran_holdn = v(xdut.holdn)[last]
+let tran_gatep = v(xdut.xcore.xsamplerp.gate)[last]
+let tran_gaten = v(xdut.xcore.xsamplern.gate)[last]
+let tran_sinkp = @m.xdut.xfollowerp.xms.msky130_fd_pr__nfet_01v8[id][last]
+let tran_sinkn = @m.xdut.xfollowern.xms.msky130_fd_pr__nfet_01v8[id][last]
+set tran_holdp = $&tran_holdp
+set tran_holdn = $&tran_holdn
+set tran_gatep = $&tran_gatep
+set tran_gaten = $&tran_gaten
+set tran_sinkp = $&tran_sinkp
+set tran_sinkn = $&tran_sinkn

@@ -1,0 +1,113 @@
+"""Tests of the bench measurements."""
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+import offset_post  # noqa: E402
+
+
+def coherent_tone(spur_db, spur_bin=3, count=64, fundamental=31):
+    """A coherent tone with one spur at a known level."""
+    index = np.arange(count)
+    tone = 0.4 * np.sin(2 * np.pi * fundamental * index / count)
+    spur = 0.4 * 10 ** (-spur_db / 20) * np.cos(2 * np.pi * spur_bin * index / count + 0.3)
+    return tone + spur
+
+
+def test_sfdr_reads_a_known_spur():
+    print("sfdr of a tone with a spur 61.5 dB down")
+    assert measure.sfdr_db(coherent_tone(61.5), 31) == pytest.approx(61.5, abs=0.01)
+
+
+def test_sfdr_takes_the_largest_spur_in_either_order():
+    print("two spurs, larger one first and then last")
+    index = np.arange(64)
+    tone = np.sin(2 * np.pi * 31 * index / 64)
+    low = 10 ** (-70 / 20) * np.sin(2 * np.pi * 5 * index / 64)
+    high = 10 ** (-60 / 20) * np.sin(2 * np.pi * 29 * index / 64)
+    assert measure.sfdr_db(tone + low + high, 31) == pytest.approx(60, abs=0.01)
+    low = 10 ** (-70 / 20) * np.sin(2 * np.pi * 29 * index / 64)
+    high = 10 ** (-60 / 20) * np.sin(2 * np.pi * 5 * index / 64)
+    assert measure.sfdr_db(tone + low + high, 31) == pytest.approx(60, abs=0.01)
+
+
+def test_sfdr_counts_the_nyquist_bin():
+    print("spur at the Nyquist bin")
+    index = np.arange(64)
+    tone = np.sin(2 * np.pi * 31 * index / 64) + 10 ** (-50 / 20) * np.cos(np.pi * index)
+    assert measure.sfdr_db(tone, 31) == pytest.approx(50, abs=0.01)
+
+
+def test_sfdr_rejects_a_record_without_the_tone():
+    print("noise with no tone must fail")
+    rng = np.random.default_rng(1)
+    with pytest.raises(measure.MeasureError):
+        measure.sfdr_db(rng.normal(size=64) + 0.01 * np.sin(2 * np.pi * 31 * np.arange(64) / 64), 31)
+
+
+def test_sample_at_reads_a_ramp_and_refuses_outside_points():
+    print("interpolation of a ramp")
+    time = np.linspace(0, 1e-9, 101)
+    assert measure.sample_at(time, 2 * time / 1e-9, [0.25e-9])[0] == pytest.approx(0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.sample_at(time, time, [2e-9])
+
+
+def test_window_mean_and_min():
+    print("mean and least value over a window")
+    time = np.linspace(0, 10, 1001)
+    signal = np.where(time < 5, 1.0, 3.0)
+    assert measure.window_mean(time, signal, 0, 10) == pytest.approx(2.0, abs=0.01)
+    assert measure.window_mean(time, signal, 6, 10) == pytest.approx(3.0)
+    assert measure.window_min(time, signal, 6, 10) == 3.0
+    assert measure.window_min(time, signal, 0, 10) == 1.0
+
+
+def test_first_rise_finds_the_rising_edge_not_the_falling_one():
+    print("a falling edge first, then a rising one")
+    time = np.array([0, 1, 2, 3, 4, 5.0])
+    signal = np.array([1, 1, 0, 0, 1, 1.0])
+    assert measure.first_rise(time, signal, 0.5) == pytest.approx(3.5)
+    assert measure.first_rise(time, 1 - signal, 0.5) == pytest.approx(1.5)
+    assert measure.first_rise(time, np.zeros(6), 0.5) is None
+
+
+def test_count_pulses_counts_rising_edges_in_the_window():
+    print("three pulses, two inside the window")
+    time = np.arange(0, 12.0)
+    signal = np.array([0, 1, 0, 0, 1, 0, 0, 1, 0, 0, 0, 0.0])
+    assert measure.count_pulses(time, signal, 0.5, 0, 11) == 3
+    assert measure.count_pulses(time, signal, 0.5, 3, 11) == 2
+
+
+def test_load_wrdata_fails_on_missing_and_garbled_files(tmp_path):
+    print("missing, short and garbled wrdata files")
+    with pytest.raises(measure.MeasureError):
+        measure.load_wrdata(tmp_path / "absent.txt", ["a"])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1 0 2\n1e-9 x 1e-9 3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.load_wrdata(garbled, ["a", "b"])
+    narrow = tmp_path / "narrow.txt"
+    narrow.write_text("0 1\n1e-9 2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.load_wrdata(narrow, ["a", "b"])
+    good = tmp_path / "good.txt"
+    good.write_text("0 1 0 2\n1e-9 3 1e-9 4\n")
+    time, wave = measure.load_wrdata(good, ["a", "b"])
+    assert list(wave["b"]) == [2, 4]
+
+
+def test_ramp_balance_sign_and_position():
+    print("decision turns to 1 between -1.0 and -0.8 mV")
+    levels = [-2e-3 + 0.2e-3 * index for index in range(21)]
+    decisions = [level > -0.9e-3 for level in levels]
+    assert offset_post.ramp_balance(levels, decisions) == pytest.approx(-0.9e-3)
+    with pytest.raises(measure.MeasureError):
+        offset_post.ramp_balance(levels, [True] * 21)
+    with pytest.raises(measure.MeasureError):
+        offset_post.ramp_balance(levels, [False] * 21)
