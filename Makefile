@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim gmid test signoff sfdr-tt convergence clean
+.PHONY: all cosim gmid test signoff sfdr-tt convergence keeper-check clean
 
 all: cosim gmid
 
@@ -32,6 +32,10 @@ sfdr-tt: cosim
 # one tt run at ten times tighter solver settings, recorded in runs/
 convergence: cosim
 	bash scripts/convergence.sh
+
+# feedthrough and noise must be voided without their keepers, recorded in runs/
+keeper-check: cosim
+	bash scripts/keeper_check.sh
 
 clean:
 	rm -rf build

@@ -52,6 +52,18 @@ def sfdr_db(samples, fundamental_bin):
     return 20 * np.log10(carrier / max(spurs.max(), 1e-30))
 
 
+def largest_spur(samples, fundamental_bin):
+    """Bin and level in dBc of the largest spur of a coherent record."""
+    samples = np.asarray(samples, dtype=float)
+    spectrum = np.abs(np.fft.rfft(samples - samples.mean())) * 2 / len(samples)
+    if len(samples) % 2 == 0:
+        spectrum[-1] /= 2
+    levels = spectrum.copy()
+    levels[0] = levels[fundamental_bin] = 0
+    spur = int(np.argmax(levels))
+    return spur, 20 * np.log10(max(levels[spur], 1e-30) / spectrum[fundamental_bin])
+
+
 def window_mean(time, signal, start, stop):
     """Time-weighted mean of a signal over [start, stop]."""
     if start < time[0] or stop > time[-1] or stop <= start:

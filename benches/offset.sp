@@ -15,6 +15,11 @@ vholdcmp hold_cmp 0 pwl(0 {vdd*bisect} 96n {vdd*bisect} {96n+edge} {vdd})
 .control
 set num_threads=1
 
+* keep the transient truncation tolerance at its default
+* ngspice lowers trtol to 1 for the whole circuit when XSPICE devices are present, which
+* doubles the time points; reltol and the 10 ps step already bound the error.
+set xtrtol=7
+
 * bisection in reset at code 32, one decision a trial
 set low = -25.6e-3
 set high = 25.6e-3

@@ -12,8 +12,19 @@ vholdcmp hold_cmp 0 0
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(done) i(vsupply) v(ibias) v(xdut.holdp) v(xdut.holdn) v(xdut.strobe)
-tran 10p 384n 0 10p
-wrdata sfdr.txt v(outp) v(outn) v(done) i(vsupply) v(ibias) v(xdut.strobe)
+
+* keep the transient truncation tolerance at its default
+* ngspice lowers trtol to 1 for the whole circuit when XSPICE devices are present, which
+* doubles the time points; reltol and the 10 ps step already bound the error.
+set xtrtol=7
+set filetype=binary
+
+* output on the 10 ps grid, to keep the raw file small
+option interp
+
+* every node, for device stress from power-up
+save all
+tran 10p 386n 0 10p
+write sfdr.raw
 .endc
 .end

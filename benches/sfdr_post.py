@@ -4,6 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import stress  # noqa: E402
 
 PERIOD = 4e-9
 SINE_CLOCK = 24
@@ -16,8 +17,10 @@ READ_BEFORE_TRACK = 100e-12
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    time, wave = measure.load_wrdata(os.path.join(folder, "sfdr.txt"),
-                                     ["outp", "outn", "done", "supply", "ibias", "strobe"])
+    raw = stress.read_raw(os.path.join(folder, "sfdr.raw"))
+    time = raw["time"]
+    wave = {name: stress.node(raw, name) for name in ("outp", "outn", "done")}
+    wave["supply"] = stress.branch(raw, "vsupply")
 
     # check calibration finished before the sine
     done_at = measure.first_rise(time, wave["done"], vdd / 2)
@@ -30,6 +33,8 @@ def main():
     differential = (measure.sample_at(time, wave["outp"], instants)
                     - measure.sample_at(time, wave["outn"], instants))
     print(f"sfdr_db = {measure.sfdr_db(differential, FUNDAMENTAL_BIN):.3f}")
+    spur_bin, spur_db = measure.largest_spur(differential, FUNDAMENTAL_BIN)
+    print(f"largest spur in bin {spur_bin} at {spur_db:.1f} dBc")
 
     # supply and bias input over the sampled record
     start, stop = FIRST_SAMPLE * PERIOD, (FIRST_SAMPLE + SAMPLES) * PERIOD
@@ -41,6 +46,18 @@ def main():
     print(f"sink_headroom_v = {headroom:.4f}")
     print(f"differential_swing_v = {differential.max() - differential.min():.4f}")
 
+    # stress on every MOS from power-up
+    lines = stress.logical_lines(os.path.join(folder, "run.sp"))
+    subcircuits, top = stress.parse(lines)
+    mos = list(stress.devices(subcircuits, top))
+    if len(mos) < 20:
+        raise measure.MeasureError(f"only {len(mos)} MOS devices found in the netlist")
+    worst, where, junction, junction_where = stress.worst_stress(raw, mos)
+    print(f"stress_devices = {len(mos)}")
+    print(f"stress_v = {worst:.4f}")
+    print(f"stress set by {where}, junction reverse bias by {junction_where}")
+    print(f"junction_reverse_v = {junction:.4f}")
+
 
 if __name__ == "__main__":
     try:
@@ -48,3 +65,8 @@ if __name__ == "__main__":
     except (measure.MeasureError, KeyError, ValueError) as error:
         print(f"sfdr_post: error: {error}")
         sys.exit(1)
+    finally:
+        # drop the raw file, which holds every node of the record
+        raw_path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "sfdr.raw")
+        if os.path.exists(raw_path):
+            os.remove(raw_path)

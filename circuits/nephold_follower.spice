@@ -8,8 +8,9 @@
 XMf vdd hold out out sky130_fd_pr__nfet_01v8_lvt w=360 l=0.15 nf=36 as=52.2 ad=52.2 ps=396 pd=396
 
 * sink, 12 times the 50 uA bias diode
-* 3.1 uA/um at L 0.5 gives gm/ID 14 and Vdsat near 0.13 V at tt, inside the 0.2 V headroom
-XMs out nbias vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 nf=24 as=27.8 ad=27.8 ps=215 pd=215
+* 1.6 uA/um at L 1 gives gm/ID 14 and Vdsat near 0.13 V at tt, inside the 0.2 V headroom.
+* The 384 um2 of gate keep its flicker noise, the largest output term at L 0.5, to a third.
+XMs out nbias vss vss sky130_fd_pr__nfet_01v8 w=384 l=1 nf=48 as=55.7 ad=55.7 ps=430 pd=430
 
 * estimated wiring
 Cwire_hold hold vss 4f

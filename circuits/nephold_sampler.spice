@@ -1,53 +1,67 @@
 * nephold sampler
 .subckt nephold_sampler in hold well phi_t phi_tb phi_b vdd vss
 
-* main switch
-* Its body is the well net, a p-well of its own over deep n-well, so that the
-* well can float in track. The hold side takes the four inner strips.
+* sample onto the hold node
+* The body is the well net, a p-well of its own over deep n-well, so that it can
+* float in track. The hold side takes the four inner diffusion strips.
 XMmain in gate hold well sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8
-+ as=3.48 ad=4.35 ps=26.32 pd=32.9 $ Ron 22 ohm at ss_hot with 1.45 V boost, 8 fingers of 3 um fit an 8 x 8 um well
++ as=3.48 ad=4.35 ps=26.32 pd=32.9 $ Ron 40 ohm at tt and 56 ohm at ss_hot, eight 3 um fingers fit an 8 x 8 um well
 
-* body floating
+* float the well in track, ground it in hold
 XRbody well vss vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kohm typical, 128 kohm at res low
 XMbody well phi_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-+ as=0.58 ad=0.58 ps=4.58 pd=4.58 $ about 0.7 kohm in hold, far below the 37 kohm of the well capacitance at 122 MHz
++ as=0.58 ad=0.58 ps=4.58 pd=4.58 $ about 0.7 kohm, far below the 37 kohm of the well capacitance at 122 MHz
 
-* bootstrap capacitor
-* The top plate (c0) takes the boosted node because its own parasitics are smaller.
-XCboot top bottom sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.51 pF, keeps the boost at 1.45 V at ss with cap low
+* store the boost
+* The top plate (c0) takes the boosted node because its parasitics are smaller.
+XCboot top bottom sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.51 pF, boost 1.48 V at ss with cap low
 
-* charge in hold
+* recharge in hold
 XMcharge top gate vdd top sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2
-+ as=1.74 ad=0.87 ps=13.16 pd=6.58 $ with Mground, recharges 0.5 pF within 2 ns at ss_cold
++ as=1.74 ad=0.87 ps=13.16 pd=6.58 $ about 300 ohm at Vsg 1.71 V
 XMground bottom phi_tb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
-+ as=1.16 ad=0.58 ps=9.16 pd=4.58 $ about 120 ohm at Vgs 1.71 V
++ as=1.16 ad=0.58 ps=9.16 pd=4.58 $ about 120 ohm, with Mcharge recharges 0.5 pF well inside 2 ns at ss_cold
 
-* boost in track
+* boost the gate in track
 XMpass gate pass top top sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2
-+ as=1.16 ad=0.58 ps=9.16 pd=4.58 $ charges about 80 fF of gate node in 40 ps
-XMinput bottom gate in vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
-+ as=1.16 ad=0.58 ps=9.16 pd=4.58 $ only charges the bottom plate parasitics, small to spare the input node
++ as=1.16 ad=0.58 ps=9.16 pd=4.58 $ boosts the gate in about 200 ps, wider drains the top plate faster at the start of hold
+XMinput bottom gate in vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
++ as=1.16 ad=2.32 ps=8.58 pd=17.16 $ holds the bottom plate at the input while Mpass draws the gate charge from the top plate
 
-* pass gate control
-* In track the pass gate follows the bottom plate rather than vss, so that the
-* pass pfet never sees more than vdd. Mstart pulls it to the grounded bottom
-* plate at the start of track, before Mfollow has any gate drive.
-XMrelease pass phi_t vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
-+ as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum drive, only turns Mpass off in hold
+* steer the pass gate
+* In track the pass gate follows the bottom plate rather than vss, so that
+* Mpass never sees more than vdd. Mstart pulls it to the grounded bottom plate
+* at the start of track, before Mfollow has any gate drive. Mrelease and
+* Mstart are kept at minimum width because their overlap with phi_t kicks the
+* pass gate above vdd when phi_t rises.
+XMrelease pass phi_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMfollow pass gate bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum, carries no static current
-XMstart pass phi_t bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum, carries no static current
++ as=0.29 ad=0.29 ps=2.58 pd=2.58 $ carries no static current
+XMstart pass phi_t bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ as=0.12 ad=0.12 ps=1.42 pd=1.42
 
-* cascoded gate pull-down
-* The upper device has its gate at vdd, so that neither sees the boosted gate
-* voltage across it.
-XMcascode gate vdd middle vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2
-+ as=1.74 ad=0.87 ps=13.16 pd=6.58 $ ID/W 0.36 mA/um at Vgs 1.71 V ss_hot, gate node falls 1.5 V in about 50 ps
-XMoff middle phi_tb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2
-+ as=1.74 ad=0.87 ps=13.16 pd=6.58 $ same as Mcascode
+* pull the gate down in hold
+* Mcascode has its gate at vdd, so that neither device sees the boosted gate.
+* Mcascode is wider than Moff so that the middle node cannot run ahead of the
+* gate, which put 2.0 V across Mcascode at ff_cold with cap high. Note that
+* nfet_01v8 with w=6 and two or three fingers does not load at ff (u0 turns
+* negative in that bin).
+XMcascode gate vdd middle vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2
++ as=3.48 ad=1.74 ps=25.16 pd=12.58 $ ID/W 0.32 mA/um at Vgs 1.71 V ss_hot
+XMoff middle phi_tb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
++ as=2.32 ad=1.16 ps=17.16 pd=8.58 $ gate node falls from 2.6 V to 0.5 V in about 40 ps at tt
 
-* wire loads
+* precharge the gate in track
+* Lift the gate from vdd through Mcascode at the start of track, so that Minput
+* catches the bottom plate early. Charging the gate from the top plate alone
+* dragged the floating bottom plate to -0.26 V at ff_cold and put 2.15 V
+* across Mstart and Mrelease. Driving the gate node directly would instead put
+* the boosted gate across this device's oxide when phi_t falls.
+XMprecharge vdd phi_t middle vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
++ as=0.58 ad=1.16 ps=4.58 pd=9.16 $ lifts about 80 fF of gate node to 1 V in about 50 ps at tt
+
+* add wire loads
 Cwire_gate gate vss 4f
 Cwire_top top vss 2f
 Cwire_bottom bottom vss 6f

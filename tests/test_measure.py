@@ -111,3 +111,11 @@ def test_ramp_balance_sign_and_position():
         offset_post.ramp_balance(levels, [True] * 21)
     with pytest.raises(measure.MeasureError):
         offset_post.ramp_balance(levels, [False] * 21)
+
+
+def test_largest_spur_names_the_bin_and_level():
+    print("spur at bin 29, 66 dB down")
+    samples = coherent_tone(66.0, spur_bin=29)
+    spur, level = measure.largest_spur(samples, 31)
+    assert spur == 29
+    assert level == pytest.approx(-66.0, abs=0.01)

@@ -1,0 +1,48 @@
+* nephold clock phases
+.subckt nephold_clocks clk cmp_en phi_t phi_tb phi_b strobe vdd vss
+
+* drive track phase
+XMt_pre_p t_pre clk vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ sized so that the two-stage phi_t path matches the three-stage phi_tb path, skew 7 ps at tt
+XMt_pre_n t_pre clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ half the PMOS
+XMt_drv_p phi_t t_pre vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=12 as=6.09 ad=5.22 ps=46.06 pd=39.48 $ phi_t rises in 67 ps (10 to 90 %) into 160 fF at tt
+XMt_drv_n phi_t t_pre vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 as=3.48 ad=2.61 ps=26.32 pd=19.74 $ phi_t falls in 54 ps into 160 fF at tt
+
+* drive complement phase
+XMtb_pre1_p tb_pre1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ same clk load as XMt_pre_p
+XMtb_pre1_n tb_pre1 clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ half the PMOS
+XMtb_pre2_p tb_pre2 tb_pre1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 as=4.35 ad=2.9 ps=31.74 pd=21.16 $ taper of 2.5 into the driver
+XMtb_pre2_n tb_pre2 tb_pre1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 as=2.9 ad=1.45 ps=21.16 pd=10.58 $ half the PMOS
+XMtb_drv_p phi_tb tb_pre2 vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=12 as=6.09 ad=5.22 ps=46.06 pd=39.48 $ phi_tb rises in 61 ps into 160 fF at tt
+XMtb_drv_n phi_tb tb_pre2 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 as=3.48 ad=2.61 ps=26.32 pd=19.74 $ phi_tb falls in 43 ps into 160 fF at tt
+
+* delay phi_t
+XMdly1_p dly1 phi_t vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum inverter, sets the phi_b delay with the NOR
+XMdly1_n dly1 phi_t vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ minimum width
+XMdly2_p late dly1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum inverter
+XMdly2_n late dly1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ minimum width
+
+* form body phase
+* phi_b is gated by a delayed copy of phi_t, not of clk, so it cannot rise before the
+* track phase has fallen at any corner. clk drives the NOR directly so that phi_b falls
+* before phi_t rises.
+XMb_p_clk b_mid clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58 $ series pair, phi_b rises 153 to 228 ps after phi_t over the corners
+XMb_p_late phi_b late b_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58 $ same as XMb_p_clk
+XMb_n_clk phi_b clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ phi_b falls 26 to 37 ps after clk rises, ahead of phi_t (77 ps at ff_cold)
+XMb_n_late phi_b late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ only holds phi_b low in track
+
+* gate comparator strobe
+XMs_nand_pb s_nand phi_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ strobe follows phi_b by 80 to 120 ps over the corners
+XMs_nand_pe s_nand cmp_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ same as XMs_nand_pb
+XMs_nand_nb s_nand phi_b s_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ stacked, same as the PMOS
+XMs_nand_ne s_mid cmp_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ stacked, same as the PMOS
+XMs_drv_p strobe s_nand vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58 $ drives the comparator strobe input (6 um of gate) and wire
+XMs_drv_n strobe s_nand vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half the PMOS
+
+* add wire estimates
+Cwire_phi_t phi_t vss 10f
+Cwire_phi_tb phi_tb vss 10f
+Cwire_phi_b phi_b vss 5f
+Cwire_strobe strobe vss 5f
+Cwire_late late vss 1f
+
+.ends

@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, and a second set of cases came from a later reading of the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A run marked *run* was made on the schematic at the corner named; *not yet run* means the covering part is not built, and it is then listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The .ac and .noise analyses solve their own operating point, so nodes with no DC path (hold nodes in hold, boosted gates in track) settle by gmin. Feedthrough then reads far too good and the switch is off in "track" during noise.
+     - serious
+     - Each such node is tied through 10 MΩ to a bench source that alter sets from a short transient. The deck prints an Error line and stops, voiding the run, when the operating point misses the transient by more than 5 mV or a sink current by more than 5 %.
+     - feedthrough and noise benches (run at tt); the voiding is shown by ``make keeper-check`` (not yet run)
+   * - R2
+     - A plain successive-approximation search leaves a one-sided residual of up to one step, which with a step of 2.0 to 2.2 mV at ss_hot breaks the 3 mV offset limit.
+     - serious
+     - A half-unit centring cell, never searched, is steered to outn while done is low and to outp once done is high, so the residual lies within half a step. The unit is set so that the step stays under 2.2 mV at ss_hot while the reach stays over 45 mV at every corner.
+     - trim bench, rows trim_range and trim_step (run at every corner); offset rows (run at tt); the logic's self-checking bench (not yet run)
+   * - R3
+     - Well diodes inside the drawn core would fail LVS and lose their nonlinear cost after extraction.
+     - serious
+     - A separate leaf, nephold_wells, holds every pw2dn and ps2dn diode at drawn areas and is never drawn. The core brings its well nets out as ports.
+     - LVS of the core in its analog configuration (not yet run); feedthrough_body_open printed on the schematic (run at tt)
+   * - R4
+     - A blanket 1.95 V rule on every terminal pair fails by construction, because the switch gate sits about 2.8 V above its well in track while the inverted channel screens the oxide.
+     - moderate
+     - |Vgs|, |Vgd| and |Vds| at most 1.95 V at every instant, |Vgb| only while the channel is off, junction reverse bias printed, gate pull-down cascoded. The sfdr bench computes it over every MOS of the netlist from power-up.
+     - row device_stress at ff_cold, from the sfdr bench
+   * - R5
+     - With the comparator enabled only during calibration, the offset bisection in reset takes no decision.
+     - moderate
+     - cmp_en follows hold_cmp while rst_n is low and after done. offset_before is defined at the reset state (code 32, centring cell on outn).
+     - offset bench, offset_before_mv printed for every seed (run at tt); logic bench (not yet run)
+   * - R6
+     - At the default reltol the solver accepts about 1 mV of error on the hold nodes, against a 0.5 mV spur at 58 dB and a 0.2 mV ramp step.
+     - moderate
+     - Whole-circuit decks use reltol 1e-4, vntol 1e-7, chgtol 1e-16 and a 10 ps maximum step. ``make convergence`` reruns sfdr and offset at tt ten times tighter and records the change.
+     - ``runs/convergence.txt``
+   * - R7
+     - Slow transistors with low MIM drop the boost below budget, and no planned run combined them.
+     - moderate
+     - The crossings (ff at 85 °C and 1.71 V, ss_cold and ss_hot with res and cap low, ff_cold with res and cap high) are run outside CI for each block's shortest bench.
+     - crossings (not yet run, listed)
+   * - R8
+     - The headroom budget left out the hold pedestal, so the sink keeps about 0.23 V rather than 0.25 V.
+     - minor
+     - Budget corrected. The follower runs in moderate inversion at minimum length so that its Vgs stays near 0.57 V at ss_cold.
+     - row sink_headroom at ss_cold, from the sfdr bench
+   * - C1
+     - Calibration on live data: if the equalizer already sends data when rst_n is released, every decision follows the signal and the part is mistrimmed while every bench, all with quiet inputs, passes.
+     - serious
+     - The block does not short its inputs. The port table of the README states that vinp and vinn must be held equal at 1.0 V from before rst_n is released until done rises.
+     - documentation rule in the README's port table; no bench can judge a user's sequence
+   * - C2
+     - idle_strobes and stress_v were printed with no limit, so a strobe gate that ignores cmp_en, or an overstressed bootstrap device, would pass.
+     - moderate
+     - Project rows idle_strobes (at most 0, every corner) and device_stress (at most 1.95 V at ff_cold) in the sign-off configuration.
+     - rows idle_strobes and device_stress

@@ -1,0 +1,31 @@
+# Design notes
+
+Each entry is a failure met while building the first circuit, with its cause and the fix. Figures come from the schematic at the corner named.
+
+## Devices and sizing
+
+- The first gm/ID tables showed a constant gm. The sweep read device quantities without saving them, so ngspice kept only the last point. `scripts/gmid.py` now saves gm, gds and cgg of every device before the sweep.
+- nfet_01v8_lvt at L = 0.15 µm has a threshold near 0.59 V at tt, higher than at long length, so the follower cannot run in strong inversion within the 0.2 V sink headroom. It runs at gm/ID of about 24 at ss_cold, 360 µm wide, with Vgs of 0.57 V at 0.36 mA.
+- With the follower in moderate inversion the trim transfer is logarithmic at the ends of the code range, and the first unit of 6.5 µA reached only 46 mV at tt. The unit was raised to 7.3 µA, which gives 59 mV of reach at tt and 54 mV at ff_cold with a 2.0 mV step at ss_hot (trim bench).
+- Output noise read 282 µV at tt, with most of it below 100 MHz. Flicker noise of the 192/0.5 sinks dominated. The sinks are now 384/1 with the bias diode at the same length, which brought the noise to 207 µV at tt in the same deck.
+- The first comparator took 1.5 ns to resolve 0.5 mV at ss_cold, because |Vt| of pfet_01v8 is about 0.85 V there. Input fingers of 1 µm (lowest |Vt|), lvt cross-coupled NMOS, a wider tail and a stronger output latch bring it to 0.5 ns at 0.3 and 0.55 V common mode. At 0.8 V common mode it still takes 0.9 ns, which is listed.
+- A 32 µm comparator pair gave 4.9 mV offset sigma, because the cross-coupled PMOS pass a third of their threshold shift to the input. The pair is 64 µm and the cross PMOS 12 µm, for about 3.5 mV sigma at tt.
+- An apparent 2 µA idle current of the comparator was its tail node discharging through the junction after each strobe, not a DC path. A never-strobed run draws 1.8 nA.
+- The delay inverters of the clock block had L = 0.5 µm and put phi_b 430 ps after phi_t. Minimum inverters give 150 to 230 ps over the corners.
+- w = 6 µm in 2 fingers of nfet_01v8 falls in a model bin whose mobility turns negative at ff. The cascoded pull-down uses fingers of 4 µm.
+
+## Logic build
+
+- vlnggen names its library after the first `.v` source, so with `.sv` sources it wrote a hidden file called `.so`. The build script links the wrapper under a `.v` name in its work folder.
+- vlnggen exits with status 0 when Verilator fails. The build script deletes the old library first and checks that the new one exists and exports `Cosim_setup`.
+- A symbol check through `nm | grep -q` failed under `pipefail`, because grep stops early and nm gets SIGPIPE. The output is captured first and then searched.
+
+## Benches and solver
+
+- Vectors made with `let` belong to the plot of the last analysis, so the trim and offset decks lost them at the next `op` or `tran`. They keep results in control variables instead.
+- ngspice lowers trtol to 1 for the whole circuit when XSPICE devices are present, which doubled the time points. The transient decks set `xtrtol=7`; the convergence record checks the effect.
+- KLU stopped the whole-circuit transient with a time step too small at a switch-well diode, where the default solver runs through. The decks keep the default solver.
+- The noise deck first started its transient with the clock high and stopped at 0.4 ps with a time step too small. The clock source now has a DC value of vdd for the operating point and starts its pulse low, as in the other benches.
+- The SFDR post script failed when the power window ended exactly at the last time point. The record runs 2 ns past the last sample.
+- Saving every node of the 96-clock record wrote a raw file of about 1 GB. The deck writes on the 10 ps output grid and the post script removes the raw file once it has read it.
+- The first SFDR measurement counted the Nyquist bin at twice its amplitude. The spectrum is now scaled to single-sided amplitudes, which a test checks.
