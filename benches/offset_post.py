@@ -1,4 +1,4 @@
-"""Offset after trim, calibration clocks and idle strobes from the offset bench."""
+"""Offset before and after trim, calibration clocks and idle strobes from the offset bench."""
 import math
 import os
 import sys
@@ -7,10 +7,12 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
 PERIOD = 4e-9
-RELEASE = 17e-9
-HOLD_CMP_RISE = 96e-9
-RAMP_START = 100.5e-9
-RAMP_LEVELS = 61
+RELEASE = 213e-9
+HOLD_CMP_RISE = 280e-9
+BEFORE_FIRST_CLOCK = 4
+BEFORE_LEVELS = 49
+AFTER_FIRST_CLOCK = 71
+AFTER_LEVELS = 61
 IDLE_CLOCKS = 4
 READ_BEFORE_TRACK = 100e-12
 
@@ -25,8 +27,17 @@ def ramp_balance(levels, decisions):
     raise measure.MeasureError("the decision never turns to 1 on the ramp")
 
 
-def analyse(time, wave, vdd, step, start):
-    """Return cal_clocks, idle_strobes and the trimmed offset in volts."""
+def ramp_decisions(time, wave, vdd, first_clock, count):
+    """Decision latched in each clock of a ramp, read just before the next track."""
+    instants = [(first_clock + index + 1) * PERIOD - READ_BEFORE_TRACK for index in range(count)]
+    return measure.sample_at(time, wave["dec"], instants) > vdd / 2
+
+
+def analyse(time, wave, vdd):
+    """Return offset before trim, cal_clocks, idle_strobes and offset after trim, in volts."""
+    before_levels = [-24e-3 + 1e-3 * index for index in range(BEFORE_LEVELS)]
+    before = -ramp_balance(before_levels, ramp_decisions(time, wave, vdd, BEFORE_FIRST_CLOCK, BEFORE_LEVELS))
+
     done_at = measure.first_rise(time, wave["done"], vdd / 2, after=RELEASE)
     if done_at is None:
         raise measure.MeasureError("done never rose")
@@ -35,13 +46,9 @@ def analyse(time, wave, vdd, step, start):
         raise measure.MeasureError("fewer than four idle clocks between done and hold_cmp")
     idle = measure.count_pulses(time, wave["strobe"], vdd / 2, done_at, HOLD_CMP_RISE)
 
-    # read each ramp level's decision just before the next track
-    instants = [RAMP_START - 0.5e-9 + (index + 1) * PERIOD - READ_BEFORE_TRACK
-                for index in range(RAMP_LEVELS)]
-    decisions = measure.sample_at(time, wave["dec"], instants) > vdd / 2
-    levels = [start + index * step for index in range(RAMP_LEVELS)]
-    offset = -ramp_balance(levels, decisions)
-    return cal_clocks, idle, offset
+    after_levels = [-6e-3 + 0.2e-3 * index for index in range(AFTER_LEVELS)]
+    after = -ramp_balance(after_levels, ramp_decisions(time, wave, vdd, AFTER_FIRST_CLOCK, AFTER_LEVELS))
+    return before, cal_clocks, idle, after
 
 
 def main():
@@ -49,7 +56,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     time, wave = measure.load_wrdata(os.path.join(folder, "offset.txt"),
                                      ["dec", "done", "strobe", "differential"])
-    cal_clocks, idle, offset = analyse(time, wave, vdd, 0.2e-3, -6e-3)
+    before, cal_clocks, idle, offset = analyse(time, wave, vdd)
+    print(f"offset_before_mv = {before * 1e3:.2f}")
     print(f"cal_clocks = {cal_clocks}")
     print(f"idle_strobes = {idle}")
     print(f"offset_after_mv = {abs(offset) * 1e3:.3f}")

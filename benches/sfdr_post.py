@@ -52,10 +52,12 @@ def main():
     mos = list(stress.devices(subcircuits, top))
     if len(mos) < 20:
         raise measure.MeasureError(f"only {len(mos)} MOS devices found in the netlist")
-    worst, where, junction, junction_where = stress.worst_stress(raw, mos)
+    worst, where, junction, junction_where, ranking = stress.worst_stress(raw, mos)
     print(f"stress_devices = {len(mos)}")
     print(f"stress_v = {worst:.4f}")
     print(f"stress set by {where}, junction reverse bias by {junction_where}")
+    for peak, place in ranking[:6]:
+        print(f"  stress {peak:.3f} V at {place}")
     print(f"junction_reverse_v = {junction:.4f}")
 
 

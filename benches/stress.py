@@ -157,12 +157,13 @@ def branch(wave, source):
 
 
 def worst_stress(wave, mos_list):
-    """Worst terminal-pair voltage of any MOS, and the device that sets it."""
+    """Worst terminal-pair voltage, the device that sets it, worst junction bias and the ranking."""
     def voltage(name):
         return node(wave, name)
 
     worst, where = 0.0, None
     junction, junction_where = 0.0, None
+    ranking = []
     for name, kind, drain, gate, source, bulk in mos_list:
         vd, vg, vs, vb = (voltage(node) for node in (drain, gate, source, bulk))
         sign = 1.0 if kind == "n" else -1.0
@@ -171,9 +172,10 @@ def worst_stress(wave, mos_list):
         gate_bulk = np.where(channel_off, np.abs(vg - vb), 0.0)
         for label, value in list(pairs.items()) + [("gb off", gate_bulk)]:
             peak = float(np.max(np.abs(value)))
+            ranking.append((peak, f"{name} {label}"))
             if peak > worst:
                 worst, where = peak, f"{name} {label}"
         reverse = max(float(np.max(sign * (vd - vb))), float(np.max(sign * (vs - vb))))
         if reverse > junction:
             junction, junction_where = reverse, name
-    return worst, where, junction, junction_where
+    return worst, where, junction, junction_where, sorted(ranking, reverse=True)

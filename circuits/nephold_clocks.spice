@@ -25,8 +25,11 @@ XMdly2_n late dly1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad
 * phi_b is gated by a delayed copy of phi_t, not of clk, so it cannot rise before the
 * track phase has fallen at any corner. clk drives the NOR directly so that phi_b falls
 * before phi_t rises.
-XMb_p_clk b_mid clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58 $ series pair, phi_b rises 153 to 228 ps after phi_t over the corners
-XMb_p_late phi_b late b_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58 $ same as XMb_p_clk
+* The late device sits at the supply end of the PMOS stack. With its drain on phi_b, the fall
+* of phi_b kicked the weak late node 0.24 V below ground and put 2.13 V across the delay
+* inverter at ff_cold.
+XMb_p_late b_mid late vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58 $ series pair, phi_b rises 150 to 230 ps after phi_t over the corners
+XMb_p_clk phi_b clk b_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58 $ same as XMb_p_late
 XMb_n_clk phi_b clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ phi_b falls 26 to 37 ps after clk rises, ahead of phi_t (77 ps at ff_cold)
 XMb_n_late phi_b late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ only holds phi_b low in track
 

@@ -3,9 +3,11 @@
 
 * sample onto the hold node
 * The body is the well net, a p-well of its own over deep n-well, so that it can
-* float in track. The hold side takes the four inner diffusion strips.
+* float in track. The hold side takes the four inner diffusion strips. Doubling
+* the width reaches 28 ohm at ss_hot but doubles the pedestal and takes SFDR at
+* tt from 80 dB to 65 dB.
 XMmain in gate hold well sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8
-+ as=3.48 ad=4.35 ps=26.32 pd=32.9 $ Ron 40 ohm at tt and 56 ohm at ss_hot, eight 3 um fingers fit an 8 x 8 um well
++ as=3.48 ad=4.35 ps=26.32 pd=32.9 $ Ron 40 ohm at tt, 56 ohm at ss_hot, eight 3 um fingers fit an 8 x 8 um well
 
 * float the well in track, ground it in hold
 XRbody well vss vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kohm typical, 128 kohm at res low
@@ -14,17 +16,17 @@ XMbody well phi_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 
 * store the boost
 * The top plate (c0) takes the boosted node because its parasitics are smaller.
-XCboot top bottom sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.51 pF, boost 1.48 V at ss with cap low
+XCboot top bottom sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.51 pF, boost at least 1.46 V at ss with cap low
 
 * recharge in hold
 XMcharge top gate vdd top sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2
 + as=1.74 ad=0.87 ps=13.16 pd=6.58 $ about 300 ohm at Vsg 1.71 V
 XMground bottom phi_tb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
-+ as=1.16 ad=0.58 ps=9.16 pd=4.58 $ about 120 ohm, with Mcharge recharges 0.5 pF well inside 2 ns at ss_cold
++ as=1.16 ad=0.58 ps=9.16 pd=4.58 $ about 120 ohm, boost spread over a record stays within 15 mV
 
 * boost the gate in track
 XMpass gate pass top top sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2
-+ as=1.16 ad=0.58 ps=9.16 pd=4.58 $ boosts the gate in about 200 ps, wider drains the top plate faster at the start of hold
++ as=1.16 ad=0.58 ps=9.16 pd=4.58 $ gate within 10 % of its boost 250 to 400 ps into track, wider drains the top plate faster at the start of hold
 XMinput bottom gate in vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
 + as=1.16 ad=2.32 ps=8.58 pd=17.16 $ holds the bottom plate at the input while Mpass draws the gate charge from the top plate
 
@@ -50,7 +52,7 @@ XMstart pass phi_t bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMcascode gate vdd middle vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2
 + as=3.48 ad=1.74 ps=25.16 pd=12.58 $ ID/W 0.32 mA/um at Vgs 1.71 V ss_hot
 XMoff middle phi_tb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
-+ as=2.32 ad=1.16 ps=17.16 pd=8.58 $ gate node falls from 2.6 V to 0.5 V in about 40 ps at tt
++ as=2.32 ad=1.16 ps=17.16 pd=8.58 $ gate falls 90 to 10 % in 45 ps at tt
 
 * precharge the gate in track
 * Lift the gate from vdd through Mcascode at the start of track, so that Minput
@@ -59,7 +61,7 @@ XMoff middle phi_tb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
 * across Mstart and Mrelease. Driving the gate node directly would instead put
 * the boosted gate across this device's oxide when phi_t falls.
 XMprecharge vdd phi_t middle vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
-+ as=0.58 ad=1.16 ps=4.58 pd=9.16 $ lifts about 80 fF of gate node to 1 V in about 50 ps at tt
++ as=0.58 ad=1.16 ps=4.58 pd=9.16 $ gate reaches 1 V 130 ps into track at tt
 
 * add wire loads
 Cwire_gate gate vss 4f

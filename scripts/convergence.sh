@@ -11,7 +11,7 @@ echo "convergence: copying the project to $copy"
 rsync -a --exclude build --exclude scratch --exclude .git "$root/" "$copy/"
 mkdir -p "$copy/build"
 cp -r "$root/build/cosim" "$copy/build/"
-sed -i 's/reltol=1e-4 vntol=1e-7 abstol=1e-13 chgtol=1e-16/reltol=1e-5 vntol=1e-8 abstol=1e-14 chgtol=1e-17/' "$copy/benches/supply.inc"
+sed -i 's/reltol=1e-4 vntol=1e-7 abstol=1e-12 chgtol=1e-16/reltol=1e-5 vntol=1e-8 abstol=1e-13 chgtol=1e-17/' "$copy/benches/supply.inc"
 sed -i 's/^tran 10p \([0-9.]*n\) 0 10p/tran 1p \1 0 1p/' "$copy/benches/sfdr.sp" "$copy/benches/offset.sp"
 grep -q "reltol=1e-5" "$copy/benches/supply.inc" || { echo "convergence: options not tightened"; exit 1; }
 grep -q "^tran 1p" "$copy/benches/sfdr.sp" || { echo "convergence: step not tightened"; exit 1; }
@@ -27,8 +27,8 @@ done
 # record the figures side by side
 {
   echo "Convergence run at tt, made by 'make convergence' on $(date -u +%Y-%m-%d)."
-  echo "Project settings: reltol 1e-4, vntol 1e-7, abstol 1e-13, chgtol 1e-16, maximum step 10 ps."
-  echo "Tight settings: reltol 1e-5, vntol 1e-8, abstol 1e-14, chgtol 1e-17, maximum step 1 ps."
+  echo "Project settings: reltol 1e-4, vntol 1e-7, abstol 1e-12, chgtol 1e-16, maximum step 10 ps."
+  echo "Tight settings: reltol 1e-5, vntol 1e-8, abstol 1e-13, chgtol 1e-17, maximum step 1 ps."
   for bench in sfdr offset; do
     echo "$bench, project settings: $(head -1 "$work/$bench.normal.log")"
     echo "$bench, tight settings:   $(head -1 "$work/$bench.tight.log")"

@@ -119,3 +119,60 @@ def test_largest_spur_names_the_bin_and_level():
     spur, level = measure.largest_spur(samples, 31)
     assert spur == 29
     assert level == pytest.approx(-66.0, abs=0.01)
+
+
+def write_ascii_raw(path, names, rows):
+    """A small ngspice ASCII raw file of one real plot."""
+    lines = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for index, row in enumerate(rows):
+        lines.append(f" {index}\t{row[0]:.6e}")
+        lines += [f"\t{value:.6e}" for value in row[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_stress_finds_the_worst_pair_through_the_hierarchy(tmp_path):
+    print("one nfet inside a subcircuit, gate-source 2.1 V at the second point")
+    import stress
+    netlist = tmp_path / "run.sp"
+    netlist.write_text("deck\n.subckt cell a b c\nXM1 a b c c sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n"
+                       "xtop n1 n2 n3 cell\n.end\n")
+    raw = tmp_path / "run.raw"
+    write_ascii_raw(raw, ["time", "n1", "n2", "n3", "vss"],
+                    [[0, 0.0, 0.0, 0.0, 0.0], [1e-9, 0.5, 2.1, 0.0, 0.0], [2e-9, 1.9, 0.0, 0.0, 0.0]])
+    wave = stress.read_raw(raw)
+    subcircuits, top = stress.parse(stress.logical_lines(netlist))
+    mos = list(stress.devices(subcircuits, top))
+    assert [device[0] for device in mos] == ["xtop.xm1"]
+    worst, where, _, _, _ = stress.worst_stress(wave, mos)
+    assert worst == pytest.approx(2.1)
+    assert where == "xtop.xm1 gs"
+
+
+def test_stress_judges_gate_bulk_only_with_the_channel_off(tmp_path):
+    print("gate 2.5 V above bulk with the channel on, then 2.0 V with it off")
+    import stress
+    mos = [("m1", "n", "d", "g", "s", "b")]
+    on = {"time": np.array([0.0]), "d": np.array([1.0]), "g": np.array([2.5]),
+          "s": np.array([1.0]), "b": np.array([0.0])}
+    worst, where, _, _, _ = stress.worst_stress(on, mos)
+    assert worst == pytest.approx(1.5)
+    off = {"time": np.array([0.0]), "d": np.array([0.0]), "g": np.array([0.0]),
+           "s": np.array([0.0]), "b": np.array([2.0])}
+    worst, where, _, _, _ = stress.worst_stress(off, mos)
+    assert worst == pytest.approx(2.0)
+    assert where == "m1 gb off"
+
+
+def test_read_raw_fails_on_a_missing_or_cut_file(tmp_path):
+    print("missing and cut raw files")
+    import stress
+    with pytest.raises(measure.MeasureError):
+        stress.read_raw(tmp_path / "absent.raw")
+    cut = tmp_path / "cut.raw"
+    write_ascii_raw(cut, ["time", "a"], [[0, 1.0], [1e-9, 2.0]])
+    cut.write_text(cut.read_text().rsplit("\n", 3)[0])
+    with pytest.raises(measure.MeasureError):
+        stress.read_raw(cut)
