@@ -17,11 +17,6 @@ vtie tie 0 0
 .control
 set num_threads=1
 
-* keep the transient truncation tolerance at its default
-* ngspice lowers trtol to 1 for the whole circuit when XSPICE devices are present, which
-* doubles the time points; reltol and the 10 ps step already bound the error.
-set xtrtol=7
-
 * short transient into the hold phase of clock 4
 save all
 + @m.xdut.xfollowerp.xms.msky130_fd_pr__nfet_01v8[id] @m.xdut.xfollowern.xms.msky130_fd_pr__nfet_01v8[id]

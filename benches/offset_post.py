@@ -7,11 +7,11 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
 PERIOD = 4e-9
-RELEASE = 213e-9
-HOLD_CMP_RISE = 280e-9
+RELEASE = 117e-9
+HOLD_CMP_RISE = 184e-9
 BEFORE_FIRST_CLOCK = 4
-BEFORE_LEVELS = 49
-AFTER_FIRST_CLOCK = 71
+BEFORE_LEVELS = 25
+AFTER_FIRST_CLOCK = 47
 AFTER_LEVELS = 61
 IDLE_CLOCKS = 4
 READ_BEFORE_TRACK = 100e-12
@@ -35,7 +35,7 @@ def ramp_decisions(time, wave, vdd, first_clock, count):
 
 def analyse(time, wave, vdd):
     """Return offset before trim, cal_clocks, idle_strobes and offset after trim, in volts."""
-    before_levels = [-24e-3 + 1e-3 * index for index in range(BEFORE_LEVELS)]
+    before_levels = [-24e-3 + 2e-3 * index for index in range(BEFORE_LEVELS)]
     before = -ramp_balance(before_levels, ramp_decisions(time, wave, vdd, BEFORE_FIRST_CLOCK, BEFORE_LEVELS))
 
     done_at = measure.first_rise(time, wave["done"], vdd / 2, after=RELEASE)

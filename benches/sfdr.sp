@@ -12,11 +12,6 @@ vholdcmp hold_cmp 0 0
 
 .control
 set num_threads=1
-
-* keep the transient truncation tolerance at its default
-* ngspice lowers trtol to 1 for the whole circuit when XSPICE devices are present, which
-* doubles the time points; reltol and the 10 ps step already bound the error.
-set xtrtol=7
 set filetype=binary
 
 * output on the 10 ps grid, to keep the raw file small
