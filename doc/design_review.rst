@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The .ac and .noise analyses solve their own operating point, so nodes with no DC path (hold nodes in hold, boosted gates in track) settle by gmin. Feedthrough then reads far too good and the switch is off in "track" during noise.
      - serious
      - Each such node is tied through 10 MΩ to a bench source that alter sets from a short transient. The deck prints an Error line and stops, voiding the run, when the operating point misses the transient by more than 5 mV or a sink current by more than 5 %.
-     - feedthrough and noise benches (run at tt); the voiding is shown by ``make keeper-check`` (not yet run)
+     - feedthrough bench (run at tt) and noise bench (run at ss_hot); ``make keeper-check`` (run, recorded in ``runs/keeper_check.txt``) shows both decks voided when the keepers are removed. A first correction of each keeper for junction leakage was needed at ss_hot, where the gate missed its transient value by 5.4 mV.
    * - R2
      - A plain successive-approximation search leaves a one-sided residual of up to one step, which with a step of 2.0 to 2.2 mV at ss_hot breaks the 3 mV offset limit.
      - serious
@@ -40,8 +40,8 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - R6
      - At the default reltol the solver accepts about 1 mV of error on the hold nodes, against a 0.5 mV spur at 58 dB and a 0.2 mV ramp step.
      - moderate
-     - Whole-circuit decks use reltol 1e-4, vntol 1e-7, chgtol 1e-16 and a 10 ps maximum step. ``make convergence`` reruns sfdr and offset at tt ten times tighter and records the change.
-     - ``runs/convergence.txt``
+     - Whole-circuit decks use reltol 1e-4, vntol 1e-7, chgtol 1e-16 and a 10 ps maximum step. ``make convergence`` reruns sfdr and offset at tt ten times tighter and records the change. Runs at looser truncation settings (trtol 7, or chgtol 1e-14) confirmed the finding: SFDR at tt fell to 44 to 60 dB.
+     - ``make convergence`` (not yet run, listed); the looser runs are in the design notes
    * - R7
      - Slow transistors with low MIM drop the boost below budget, and no planned run combined them.
      - moderate

@@ -33,7 +33,11 @@ python3 -m pytest -q tests
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic, in the sign-off run that `bash .ci/run` made on a clean clone of this commit's circuits and benches on 2026-12-23 (tool signoff 1.6c, ngspice 45). The whole-circuit transient does not yet run reliably at the solver settings of the plan: it stops with "timestep too small" at points that move with any change to the netlist, mostly in the clock block. Runs that stop are voided, so several rows have no figure yet. `signoff/pending` lists each with its reason.
+
+CI_TABLE
+
+The CPU cost of a whole-circuit run at tt is about 4.7 s a clock at the plan's settings (20 ns run with rusage, trtol 1, default solver), against a budget of 1.5 s. It was 2.4 to 2.8 s a clock with the truncation tolerance loosened, which the design notes explain was not accurate enough. A full CI run took about 70 minutes on 8 cores, most of it in the 35 offset runs.
 
 ## Ports
 
