@@ -35,9 +35,20 @@ python3 -m pytest -q tests
 
 Every figure below comes from the schematic, in the sign-off run that `bash .ci/run` made on a clean clone of this commit's circuits and benches on 2026-12-23 (tool signoff 1.6c, ngspice 45). The whole-circuit transient does not yet run reliably at the solver settings of the plan: it stops with "timestep too small" at points that move with any change to the netlist, mostly in the clock block. Runs that stop are voided, so several rows have no figure yet. `signoff/pending` lists each with its reason.
 
-CI_TABLE
+| Row | Limit | Figure | Corner | Run |
+|---|---|---|---|---|
+| sfdr_typical, sfdr | ≥ 58 dB | not measured: the run stops at 29 ns | tt | CI sign-off run |
+| power | ≤ 6 mW | not measured in CI; 2.7 mW in complete tt runs at looser truncation | tt | `signoff sim ... sfdr` during design |
+| feedthrough | ≤ −50 dB | −95.6 (tt), −94.1 (ss_cold), −99.1 (ff_cold); ss_hot stopped | all | CI sign-off run |
+| feedthrough_body_open | printed | −62.8 (tt), −62.4 (ss_cold), −64.0 (ff_cold) | all | CI sign-off run |
+| noise (.noise estimate, track) | ≤ 280 µV | 258 µV | ss_hot | CI sign-off run |
+| trim_range | ≥ 45 mV | 58.7 (tt), 69.9 (ss_hot), 54.4 (ff_cold), 51.1 (ss_cold) | all | `signoff sim ... trim` |
+| trim_step (project row) | ≤ 2.2 mV | 1.66 (tt), 1.99 (ss_hot), 1.53 (ff_cold), 1.48 (ss_cold) | all | `signoff sim ... trim` |
+| offset, calibration, idle_strobes | ≤ 3 mV, ≤ 64 clocks, 0 | one complete nominal tt run: 0.5 mV after trim, 8 clocks, 0 strobes; many CI runs stop | tt | `signoff sim ... offset` during design |
+| device_stress (project row) | ≤ 1.95 V | 2.05 to 2.13 V at tt and ff_cold | ff_cold | `signoff sim ... sfdr` during design |
 
-The CPU cost of a whole-circuit run at tt is about 4.7 s a clock at the plan's settings (20 ns run with rusage, trtol 1, default solver), against a budget of 1.5 s. It was 2.4 to 2.8 s a clock with the truncation tolerance loosened, which the design notes explain was not accurate enough. A full CI run took about 70 minutes on 8 cores, most of it in the 35 offset runs.
+
+The CPU cost of a whole-circuit run at tt is about 4.7 s a clock at the plan's settings (20 ns run with rusage, trtol 1, default solver), against a budget of 1.5 s. It was 2.4 to 2.8 s a clock with the truncation tolerance loosened, which the design notes explain was not accurate enough. A full CI run took about 80 minutes on 8 cores, most of it in the 35 offset runs.
 
 ## Ports
 
