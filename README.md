@@ -48,7 +48,7 @@ Every figure below comes from the schematic, in the sign-off run that `bash .ci/
 | device_stress (project row) | ≤ 1.95 V | 2.05 to 2.13 V at tt and ff_cold | ff_cold | `signoff sim ... sfdr` during design |
 
 
-The CPU cost of a whole-circuit run at tt is about 4.7 s a clock at the plan's settings (20 ns run with rusage, trtol 1, default solver), against a budget of 1.5 s. It was 2.4 to 2.8 s a clock with the truncation tolerance loosened, which the design notes explain was not accurate enough. A full CI run took about 80 minutes on 8 cores, most of it in the 35 offset runs.
+The CPU cost of a whole-circuit run at tt is about 4.7 s a clock at the plan's settings (20 ns run with rusage, trtol 1, default solver), against a budget of 1.5 s. It was 2.4 to 2.8 s a clock with the truncation tolerance loosened, which the design notes explain was not accurate enough. A full CI run took 82 minutes (4901 s) on 8 cores, most of it in the 39 offset runs, several of which passed the bench's 20-minute limit.
 
 ## Ports
 
