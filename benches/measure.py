@@ -35,16 +35,22 @@ def sample_at(time, signal, instants):
     return np.interp(instants, time, signal)
 
 
+def amplitudes(samples):
+    """Single-sided tone amplitudes of a record, with the Nyquist bin counted once."""
+    samples = np.asarray(samples, dtype=float)
+    spectrum = np.abs(np.fft.rfft(samples - samples.mean())) * 2 / len(samples)
+    if len(samples) % 2 == 0:
+        spectrum[-1] /= 2
+    return spectrum
+
+
 def sfdr_db(samples, fundamental_bin):
     """SFDR of a coherent record, fundamental against the largest other bin."""
     samples = np.asarray(samples, dtype=float)
     count = len(samples)
     if count < 8 or not 0 < fundamental_bin < count // 2:
         raise MeasureError("record too short or fundamental bin out of range")
-    # amplitudes, with the Nyquist bin counted once
-    spectrum = np.abs(np.fft.rfft(samples - samples.mean())) * 2 / count
-    if count % 2 == 0:
-        spectrum[-1] /= 2
+    spectrum = amplitudes(samples)
     carrier = spectrum[fundamental_bin]
     spurs = np.delete(spectrum[1:], fundamental_bin - 1)
     if carrier <= 0 or carrier < spurs.max():
@@ -54,10 +60,7 @@ def sfdr_db(samples, fundamental_bin):
 
 def largest_spur(samples, fundamental_bin):
     """Bin and level in dBc of the largest spur of a coherent record."""
-    samples = np.asarray(samples, dtype=float)
-    spectrum = np.abs(np.fft.rfft(samples - samples.mean())) * 2 / len(samples)
-    if len(samples) % 2 == 0:
-        spectrum[-1] /= 2
+    spectrum = amplitudes(samples)
     levels = spectrum.copy()
     levels[0] = levels[fundamental_bin] = 0
     spur = int(np.argmax(levels))
