@@ -3,15 +3,21 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim gmid test signoff sfdr-tt convergence keeper-check clean
+.PHONY: all cosim gmid wells test signoff sfdr-tt convergence cpu keeper-check clean
 
-all: cosim gmid
+all: cosim gmid wells
 
 # calibration logic for d_cosim, from source
 cosim: build/cosim/nephold_cal_cosim.so
 
 build/cosim/nephold_cal_cosim.so: rtl/nephold_cal.sv rtl/nephold_cal_cosim.sv scripts/build_cosim.sh
 	bash scripts/build_cosim.sh
+
+# well diodes derived from the kit's cards
+wells: build/wells/nephold_diode_pw2dn.spice
+
+build/wells/nephold_diode_pw2dn.spice: scripts/well_cards.py
+	$(PYTHON) scripts/well_cards.py build/wells
 
 # gm/ID tables at every locked corner
 gmid: build/gmid/nfet_01v8_tt.csv
@@ -26,15 +32,19 @@ signoff: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # main job: SFDR and power at the typical corner
-sfdr-tt: cosim
+sfdr-tt: cosim wells
 	signoff sim signoff/nephold.toml sfdr --corner tt
 
 # one tt run at ten times tighter solver settings, recorded in runs/
-convergence: cosim
+convergence: cosim wells
 	bash scripts/convergence.sh
 
+# CPU per clock of the sfdr and offset decks at tt, recorded in runs/
+cpu: cosim wells
+	bash scripts/cpu_per_clock.sh
+
 # feedthrough and noise must be voided without their keepers, recorded in runs/
-keeper-check: cosim
+keeper-check: cosim wells
 	bash scripts/keeper_check.sh
 
 clean:

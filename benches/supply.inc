@@ -1,7 +1,7 @@
 * supplies, bias and solver settings
 
 * solver settings for whole-circuit decks
-.options reltol=1e-4 vntol=1e-7 abstol=1e-12 chgtol=1e-16 method=gear
+.options reltol=1e-4 vntol=1e-7 abstol=1e-12 chgtol=1e-14 method=gear
 
 * clock period and stimulus defaults
 .param period=4n edge=40p fin=121.09375e6 vcm=1.0 amp=0.2 vdiff=0

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and a second set of cases came from a later reading of the plan. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A run marked *run* was made on the schematic at the corner named; *not yet run* means the covering part is not built, and it is then listed in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, and a second set of cases came from a later reading of the plan. The rows L1 to L8 come from the review of the first landing, which reran it on a scratch copy. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A run marked *run* was made on the schematic at the corner named; *not yet run* means the covering part is not built, and it is then listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +40,8 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - R6
      - At the default reltol the solver accepts about 1 mV of error on the hold nodes, against a 0.5 mV spur at 58 dB and a 0.2 mV ramp step.
      - moderate
-     - Whole-circuit decks use reltol 1e-4, vntol 1e-7, chgtol 1e-16 and a 10 ps maximum step. ``make convergence`` reruns sfdr and offset at tt ten times tighter and records the change. Runs at looser truncation settings (trtol 7, or chgtol 1e-14) confirmed the finding: SFDR at tt fell to 44 to 60 dB.
-     - ``make convergence`` (not yet run, listed); the looser runs are in the design notes
+     - Whole-circuit decks use reltol 1e-4, vntol 1e-7, chgtol 1e-14, gear and a 10 ps maximum step. ``make convergence`` reruns sfdr and offset at tt ten times tighter and records the change. Looser runs made before L1 was found (trtol 7, or chgtol 1e-14 with the kit's well-diode cards) read 36 to 60 dB, an error of the kit's cards and not of the truncation settings.
+     - ``make convergence`` (run at tt, recorded in ``runs/convergence.txt``): SFDR moved by 0.05 dB and the offset after trim stayed on the same 0.2 mV ramp step
    * - R7
      - Slow transistors with low MIM drop the boost below budget, and no planned run combined them.
      - moderate
@@ -62,3 +62,43 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - moderate
      - Project rows idle_strobes (at most 0, every corner) and device_stress (at most 1.95 V at ff_cold) in the sign-off configuration.
      - rows idle_strobes and device_stress
+   * - L1
+     - The kit's pw2dn and ps2dn cards divide an rs of 900e-12 by the area in um2, which leaves picohms in series with an internal node of about 4e11 S. The well diodes then carry false microamps, the switch well has no operating point through its 150 kΩ resistor, and the whole-circuit transient stops or gives held samples that move 6 to 9 mV rms with the time step.
+     - serious
+     - The wells use cards that ``scripts/well_cards.py`` derives at build time from the kit's file, with rs alone changed to 900 Ω·µm² and the cells renamed. Each derived card is a cell of the sign-off configuration, and a project row in ``signoff/pending`` whose reason starts with 'tool:' records the kit's defect.
+     - ``tests/test_well_cards.py`` (run: 8.7 µA of false current through 10 kΩ with the kit's card, 1.3 pA of leakage through 10 kΩ and 150 kΩ with the derived card); sfdr at tt completes (run, 72.9 dB on the schematic)
+   * - L2
+     - Device stress misses 1.95 V at every corner: the comparator's stacked set-reset pull-downs, the clock block's stacked strobe and body-phase gates, and the sampler's gate cascode.
+     - serious
+     - Not yet fixed. The circuits are to be mended, never the rule.
+     - row device_stress (run, unmet, listed)
+   * - L3
+     - Sink headroom (0.207 V at ss_cold) and noise (264 µV at ss_hot) have thin margins before the core's parasitics.
+     - moderate
+     - Not yet fixed. At least 25 mV of headroom and 1 dB of noise are to be won on the schematic.
+     - rows sink_headroom and noise (run on the schematic)
+   * - L4
+     - Power is the mean of the supply current resampled on a fixed grid, so narrow solver spikes can decide it.
+     - moderate
+     - Not yet fixed. Power is to be taken from the charge drawn over the solver's own points.
+     - a measurement test with a narrow spike on an uneven grid (not yet run)
+   * - L5
+     - The bias node settles with a time constant of about 12 ns and is about 12 mV from its final value at the reset release, and it carries the sinks' drain coupling.
+     - moderate
+     - Not yet fixed. A start-up bench of the bias is to set the release of reset in every bench.
+     - a start-up bench (not yet run)
+   * - L6
+     - The operating-point checks of R1 do not cover the switch wells.
+     - moderate
+     - Not yet fixed. The feedthrough and noise decks are to check the wells against the transient.
+     - ``make keeper-check``, rerun (not yet run)
+   * - L7
+     - BSIM4 has no drain-to-source fringe, so the schematic's feedthrough omits the path that the layout adds (about 3 fF, near -50 dB).
+     - moderate
+     - Not yet fixed. The switch's drain and source metal are to be kept apart, and feedthrough judged on the extracted core.
+     - rows feedthrough and core_feedthrough on the extracted core (not yet run)
+   * - L8
+     - The convergence record of R6 was never run, because no run completed.
+     - minor
+     - Run now that runs complete.
+     - ``make convergence`` (run, recorded in ``runs/convergence.txt``)

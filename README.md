@@ -33,22 +33,32 @@ python3 -m pytest -q tests
 
 ## Results
 
-Every figure below comes from the schematic, in the sign-off run that `bash .ci/run` made on a clean clone of this commit's circuits and benches on 2026-12-23 (tool signoff 1.6c, ngspice 45). The whole-circuit transient does not yet run reliably at the solver settings of the plan: it stops with "timestep too small" at points that move with any change to the netlist, mostly in the clock block. Runs that stop are voided, so several rows have no figure yet. `signoff/pending` lists each with its reason.
+Every figure below comes from the schematic, with estimated wire loads, in one `signoff run signoff/nephold.toml` on 2026-12-24 (signoff 1.6c, ngspice 45), unless the row names another run. The core is not drawn yet, so the rows that the specification sets on the extracted core (sfdr, feedthrough, noise) are judged on the schematic until it is. `signoff/pending` lists every row still unmet or not built.
 
-| Row | Limit | Figure | Corner | Run |
+| Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
-| sfdr_typical, sfdr | ≥ 58 dB | not measured: the run stops at 29 ns | tt | CI sign-off run |
-| power | ≤ 6 mW | not measured in CI; 2.7 mW in complete tt runs at looser truncation | tt | `signoff sim ... sfdr` during design |
-| feedthrough | ≤ −50 dB | −95.6 (tt), −94.1 (ss_cold), −99.1 (ff_cold); ss_hot stopped | all | CI sign-off run |
-| feedthrough_body_open | printed | −62.8 (tt), −62.4 (ss_cold), −64.0 (ff_cold) | all | CI sign-off run |
-| noise (.noise estimate, track) | ≤ 280 µV | 258 µV | ss_hot | CI sign-off run |
-| trim_range | ≥ 45 mV | 58.7 (tt), 69.9 (ss_hot), 54.4 (ff_cold), 51.1 (ss_cold) | all | `signoff sim ... trim` |
-| trim_step (project row) | ≤ 2.2 mV | 1.66 (tt), 1.99 (ss_hot), 1.53 (ff_cold), 1.48 (ss_cold) | all | `signoff sim ... trim` |
-| offset, calibration, idle_strobes | ≤ 3 mV, ≤ 64 clocks, 0 | one complete nominal tt run: 0.5 mV after trim, 8 clocks, 0 strobes; many CI runs stop | tt | `signoff sim ... offset` during design |
-| device_stress (project row) | ≤ 1.95 V | 2.05 to 2.13 V at tt and ff_cold | ff_cold | `signoff sim ... sfdr` during design |
+| sfdr_typical | ≥ 58 dB | 72.9 dB | tt | met |
+| sfdr | ≥ 58 dB | 72.9 (tt), 69.0 (ss_cold), 72.7 (ss_hot), 78.1 (ff_cold) dB | all | met on the schematic |
+| power | ≤ 6 mW | 2.74 mW | tt | met |
+| sink_headroom | ≥ 0.2 V | 0.207 V | ss_cold | met |
+| feedthrough | ≤ −50 dB | −95.6 (tt), −94.2 (ss_cold), −92.0 (ss_hot), −99.1 (ff_cold) dB | all | met on the schematic |
+| feedthrough_body_open | printed | −62.8 (tt), −62.4 (ss_cold), −62.4 (ss_hot), −63.9 (ff_cold) dB | all | printed |
+| noise (.noise estimate in track) | ≤ 280 µV | 264 µV | ss_hot | met on the schematic |
+| offset_typical | ≤ 3 mV | worst 1.1 mV over 20 seeds | tt | met |
+| offset_corners | ≤ 3 mV | worst 1.1 mV over 15 seeds | ss_cold, ss_hot, ff_cold | met |
+| offset_before_typical, offset_before_corners | printed | −7 to 7 mV over the 35 seeds | all | printed |
+| calibration_typical, calibration_corners | ≤ 64 clocks | 8 clocks in every seed | all | met |
+| trim_range | ≥ 45 mV | 58.7 (tt), 51.1 (ss_cold), 69.9 (ss_hot), 54.4 (ff_cold) mV | all | met |
+| trim_step (project row) | ≤ 2.2 mV | 1.66 (tt), 1.48 (ss_cold), 1.99 (ss_hot), 1.53 (ff_cold) mV | all | met |
+| idle_strobes (project row) | 0 | 0 | all | met |
+| device_stress (project row) | ≤ 1.95 V | 2.14 V | ff_cold | unmet, listed |
+| model, logic and flow rows | | not built | | listed |
 
+The whole-circuit decks use reltol 1e-4, vntol 1e-7, chgtol 1e-14, gear and a 10 ps maximum step. `make convergence` reran the sfdr and offset decks at tt with every setting ten times tighter (reltol 1e-5, vntol 1e-8, abstol 1e-13, chgtol 1e-15, 1 ps), and SFDR moved by 0.05 dB while the offset after trim stayed on the same 0.2 mV ramp step (`runs/convergence.txt`).
 
-The CPU cost of a whole-circuit run at tt is about 4.7 s a clock at the plan's settings (20 ns run with rusage, trtol 1, default solver), against a budget of 1.5 s. It was 2.4 to 2.8 s a clock with the truncation tolerance loosened, which the design notes explain was not accurate enough. A full CI run took 82 minutes (4901 s) on 8 cores, most of it in the 39 offset runs, several of which passed the bench's 20-minute limit.
+A whole-circuit run costs 0.97 s of CPU a clock for the sfdr deck and 1.09 s for the offset deck at tt, each rerun alone on an idle machine by `make cpu` (`runs/cpu_per_clock.txt`), against a budget of 1.5 s. In `signoff sim` of the offset bench at tt, with its 21 runs sharing the 8 cores, a run took 1.33 s a clock on average. The whole `signoff run` took 13 min 48 s on 8 cores.
+
+The kit's pw2dn and ps2dn cards cannot be used as they are in ngspice, because their series resistance is written per um2 twice over. The wells use cards that `make wells` derives from the kit's file with rs alone scaled, so the kit's text is not copied into this repository. `signoff/pending` keeps this as a row whose reason starts with 'tool:'.
 
 ## Ports
 
@@ -76,7 +86,7 @@ The clock tracks while high and holds while low, so the falling edge is the samp
 | circuits/ | one SPICE subcircuit a block; nephold_top, nephold_core and nephold_cal_io are included by the benches |
 | rtl/ | calibration logic and its d_cosim wrapper |
 | benches/ | ngspice decks and their Python measurements |
-| scripts/ | gm/ID sweep, d_cosim build, convergence and keeper checks |
+| scripts/ | gm/ID sweep, d_cosim build, derived well-diode cards, convergence, CPU and keeper checks |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | runs/ | records of runs made outside CI |
 | doc/ | design review table and design notes |

@@ -23,10 +23,8 @@ Each entry is a failure met while building the first circuit, with its cause and
 ## Benches and solver
 
 - Vectors made with `let` belong to the plot of the last analysis, so the trim and offset decks lost them at the next `op` or `tran`. They keep results in control variables instead.
-- ngspice lowers trtol to 1 for the whole circuit when XSPICE devices are present, which doubles the time points. Raising it back to 7 (`set xtrtol=7`) halved the CPU time but loosened the truncation error on the hold capacitors sevenfold, and SFDR at tt then read 51 to 60 dB with spurs spread over non-harmonic bins. The same spread appeared without any XSPICE device, where trtol stays at 7 (47 to 55 dB over three runs). The decks keep trtol at 1.
-- chgtol sets the charge error that the truncation test allows on every capacitor. At the default of 1e-14 C the 1 pF hold capacitor may carry 10 mV of error, and SFDR at tt read 44 dB with a large third harmonic. The decks use 1e-16 C, which matches reltol 1e-4 on 1 pF.
-- With trtol 1 and chgtol 1e-16 the whole-circuit transient stops at random points with a time step too small, mostly at nodes of the clock block (the phi_tb driver, its predriver, the strobe driver) and once in the comparator latch. Moving the 3 µm nfet fingers of the clock block to 4 µm, method=trap, a 5 ps maximum step and vntol 1e-6 each moved the point of failure but did not remove it.
-- KLU stopped the whole-circuit transient with a time step too small at a switch-well diode, where the default solver runs through. The decks keep the default solver.
+- The whole-circuit transient stopped with a time step too small at random points (at 29.05 ns at tt with chgtol 1e-16), and at looser truncation (trtol 7, or chgtol 1e-14) it completed with held samples that moved 6 to 9 mV rms with the maximum step, so SFDR read 36 to 60 dB with spurs in non-harmonic bins. method=trap, a 5 ps step, vntol 1e-6 and wider clock-block fingers each moved the point of failure without removing it, and KLU stopped at a switch-well diode. The cause was the kit's pw2dn and ps2dn cards, which write the series resistance as 900e-12 ohm um2 while ngspice divides it by the area in um2. A 390 um2 well then has 2.3 pOhm in series and an internal node of about 4e11 S, whose roundoff shows as microamps of false current, and the switch well has no operating point through its 150 kohm resistor. The wells now use cards that `scripts/well_cards.py` derives at build time from the kit's file, with rs written as 900 ohm um2 and nothing else changed, and `tests/test_well_cards.py` shows the kit card's false current beside the derived card's leakage. The sfdr deck at tt then completes at chgtol 1e-14 and reads 72.9 dB on the schematic (`signoff sim` of sfdr at tt).
+- With the well cards corrected, chgtol 1e-14 and trtol 1 are accurate enough, and the decks use chgtol 1e-14, which costs half the CPU time of 1e-16. `make convergence` records the check at ten times tighter settings.
 - The noise deck first started its transient with the clock high and stopped at 0.4 ps with a time step too small. The clock source now has a DC value of vdd for the operating point and starts its pulse low, as in the other benches.
 - The SFDR post script failed when the power window ended exactly at the last time point. The record runs 2 ns past the last sample.
 - Saving every node of the 96-clock record wrote a raw file of about 1 GB. The deck writes on the 10 ps output grid and the post script removes the raw file once it has read it.
