@@ -9,7 +9,7 @@ copy="$work/nephold"
 # plant the missing keepers in a copy
 rsync -a --exclude build --exclude scratch --exclude .git "$root/" "$copy/"
 mkdir -p "$copy/build"
-cp -r "$root/build/cosim" "$copy/build/"
+cp -r "$root/build/cosim" "$root/build/wells" "$copy/build/"
 (cd "$copy" && patch -p1 < tests/cases/no_keepers.patch) || { echo "keeper_check: patch failed"; exit 1; }
 
 # each bench must print its Error line and no figure

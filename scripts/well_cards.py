@@ -33,8 +33,7 @@ def derive(body, card):
     return re.sub(r"\bdiodeint\b", f"nephold_diode_{card}_junction", body)
 
 
-def main():
-    folder = sys.argv[1] if len(sys.argv) > 1 else "build/wells"
+def main(folder):
     with open(KIT_FILE) as handle:
         text = handle.read()
     os.makedirs(folder, exist_ok=True)
@@ -50,4 +49,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/wells")

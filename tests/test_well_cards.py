@@ -78,8 +78,7 @@ def test_garbled_kit_card_fails():
 
 def test_kit_card_leaks_microamps_and_derived_card_picoamps(tmp_path):
     print("operating points of both cards, reverse biased through a resistor")
-    sys.argv = ["well_cards.py", str(tmp_path)]
-    well_cards.main()
+    well_cards.main(str(tmp_path))
     currents = run_feeds(str(tmp_path), tmp_path / "nephold_diode_pw2dn.spice")
 
     # the kit's card draws false microamps through 10 kohm
