@@ -58,7 +58,7 @@ The whole-circuit decks use reltol 1e-4, vntol 1e-7, chgtol 1e-14, gear and a 10
 
 A whole-circuit run costs 0.97 s of CPU a clock for the sfdr deck and 1.09 s for the offset deck at tt, each rerun alone on an idle machine by `make cpu` (`runs/cpu_per_clock.txt`), against a budget of 1.5 s. In `signoff sim` of the offset bench at tt, with its 21 runs sharing the 8 cores, a run took 1.33 s a clock on average. The whole `signoff run` took 13 min 48 s on 8 cores.
 
-The kit's pw2dn and ps2dn cards cannot be used as they are in ngspice, because their series resistance is written per um2 twice over. The wells use cards that `make wells` derives from the kit's file with rs alone scaled, so the kit's text is not copied into this repository. `signoff/pending` keeps this as a row whose reason starts with 'tool:'.
+The kit's pw2dn and ps2dn cards cannot be used as they are in ngspice, because they scale their series resistance by 1e-12 and ngspice then divides it by the area in um2 as well, which leaves picohms in series with the junction. The wells use cards that `make wells` derives from the kit's file with rs alone scaled, so the kit's text is not copied into this repository. `signoff/pending` keeps this as a row whose reason starts with 'tool:'.
 
 ## Ports
 

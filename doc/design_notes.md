@@ -24,7 +24,7 @@ Each entry is a failure met while building the first circuit, with its cause and
 
 - Vectors made with `let` belong to the plot of the last analysis, so the trim and offset decks lost them at the next `op` or `tran`. They keep results in control variables instead.
 - The whole-circuit transient stopped with a time step too small at random points (at 29.05 ns at tt with chgtol 1e-16), and at looser truncation (trtol 7, or chgtol 1e-14) it completed with held samples that moved 6 to 9 mV rms with the maximum step, so SFDR read 36 to 60 dB with spurs in non-harmonic bins. method=trap, a 5 ps step, vntol 1e-6 and wider clock-block fingers each moved the point of failure without removing it, and KLU stopped at a switch-well diode. The cause was the kit's pw2dn and ps2dn cards, which write the series resistance as 900e-12 ohm um2 while ngspice divides it by the area in um2. A 390 um2 well then has 2.3 pOhm in series and an internal node of about 4e11 S, whose roundoff shows as microamps of false current, and the switch well has no operating point through its 150 kohm resistor. The wells now use cards that `scripts/well_cards.py` derives at build time from the kit's file, with rs written as 900 ohm um2 and nothing else changed, and `tests/test_well_cards.py` shows the kit card's false current beside the derived card's leakage. The sfdr deck at tt then completes at chgtol 1e-14 and reads 72.9 dB on the schematic (`signoff sim` of sfdr at tt).
-- With the well cards corrected, chgtol 1e-14 and trtol 1 are accurate enough, and the decks use chgtol 1e-14, which costs half the CPU time of 1e-16. `make convergence` records the check at ten times tighter settings.
+- ngspice lowers trtol to 1 for the whole circuit when XSPICE devices are present, and the decks keep it there. With the well cards corrected, chgtol 1e-14 is accurate enough, and the decks use it because the review of the first landing measured about half the CPU time of 1e-16 (0.9 against 2.0 s a clock at tt). `make convergence` records the check at ten times tighter settings.
 - The noise deck first started its transient with the clock high and stopped at 0.4 ps with a time step too small. The clock source now has a DC value of vdd for the operating point and starts its pulse low, as in the other benches.
 - The SFDR post script failed when the power window ended exactly at the last time point. The record runs 2 ns past the last sample.
 - Saving every node of the 96-clock record wrote a raw file of about 1 GB. The deck writes on the 10 ps output grid and the post script removes the raw file once it has read it.
