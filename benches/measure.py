@@ -67,12 +67,12 @@ def largest_spur(samples, fundamental_bin):
     return spur, 20 * np.log10(max(levels[spur], 1e-30) / spectrum[fundamental_bin])
 
 
-def window_mean(time, signal, start, stop):
-    """Time-weighted mean of a signal over [start, stop]."""
+def mean_current(time, charge_volts, farads, start, stop):
+    """Mean current over [start, stop] from the voltage of a capacitor that integrates it."""
     if start < time[0] or stop > time[-1] or stop <= start:
         raise MeasureError("averaging window outside the record")
-    grid = np.linspace(start, stop, 20001)
-    return float(np.mean(np.interp(grid, time, signal)))
+    drawn = np.interp([start, stop], time, charge_volts) * farads
+    return float((drawn[1] - drawn[0]) / (stop - start))
 
 
 def window_min(time, signal, start, stop):

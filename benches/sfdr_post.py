@@ -12,6 +12,7 @@ FIRST_SAMPLE = 32
 SAMPLES = 64
 FUNDAMENTAL_BIN = 31
 READ_BEFORE_TRACK = 100e-12
+CHARGE_FARADS = 1e-9
 
 
 def main():
@@ -20,7 +21,7 @@ def main():
     raw = stress.read_raw(os.path.join(folder, "sfdr.raw"))
     time = raw["time"]
     wave = {name: stress.node(raw, name) for name in ("outp", "outn", "done")}
-    wave["supply"] = stress.branch(raw, "vsupply")
+    wave["charge"] = stress.node(raw, "charge")
 
     # check calibration finished before the sine
     done_at = measure.first_rise(time, wave["done"], vdd / 2)
@@ -38,7 +39,7 @@ def main():
 
     # supply and bias input over the sampled record
     start, stop = FIRST_SAMPLE * PERIOD, (FIRST_SAMPLE + SAMPLES) * PERIOD
-    supply = -measure.window_mean(time, wave["supply"], start, stop)
+    supply = measure.mean_current(time, wave["charge"], CHARGE_FARADS, start, stop)
     print(f"power_mw = {supply * vdd * 1e3:.4f}")
 
     # sinks sit between each output and ground

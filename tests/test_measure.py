@@ -57,12 +57,15 @@ def test_sample_at_reads_a_ramp_and_refuses_outside_points():
         measure.sample_at(time, time, [2e-9])
 
 
-def test_window_mean_and_min():
-    print("mean and least value over a window")
+def test_mean_current_and_window_min():
+    print("mean current from an integrating capacitor, and least value over a window")
     time = np.linspace(0, 10, 1001)
     signal = np.where(time < 5, 1.0, 3.0)
-    assert measure.window_mean(time, signal, 0, 10) == pytest.approx(2.0, abs=0.01)
-    assert measure.window_mean(time, signal, 6, 10) == pytest.approx(3.0)
+    charge = np.where(time < 5, time, 5 + 3 * (time - 5)) / 2.0
+    assert measure.mean_current(time, charge, 2.0, 0, 10) == pytest.approx(2.0)
+    assert measure.mean_current(time, charge, 2.0, 6, 10) == pytest.approx(3.0)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_current(time, charge, 2.0, 6, 11)
     assert measure.window_min(time, signal, 6, 10) == 3.0
     assert measure.window_min(time, signal, 0, 10) == 1.0
 
