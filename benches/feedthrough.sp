@@ -38,9 +38,17 @@ op
 * operating point against the transient
 let error_hold = max(abs(v(xdut.holdp) - $tran_holdp), abs(v(xdut.holdn) - $tran_holdn))
 let error_sink = max(abs(@m.xdut.xfollowerp.xms.msky130_fd_pr__nfet_01v8[id]/$tran_sinkp - 1), abs(@m.xdut.xfollowern.xms.msky130_fd_pr__nfet_01v8[id]/$tran_sinkn - 1))
-echo "op_hold_error_mv = $&error_hold"
+let error_hold_mv = error_hold*1e3
+echo "op_hold_error_mv = $&error_hold_mv"
+let error_well = max(abs(v(xdut.wellp) - $tran_wellp), abs(v(xdut.welln) - $tran_welln))
+let error_well_mv = error_well*1e3
+echo "op_well_error_mv = $&error_well_mv"
 if error_hold > 5e-3
   echo "Error: hold nodes in the operating point differ from the transient"
+  quit 1
+end
+if error_well > 5e-3
+  echo "Error: switch wells in the operating point differ from the transient"
   quit 1
 end
 if error_sink > 0.05

@@ -1,6 +1,5 @@
 * whole-circuit harness
 .include $ROOT/benches/supply.inc
-.include $ROOT/benches/charge.inc
 .include $ROOT/circuits/nephold_top.spice
 
 * inputs through 50 ohm from the bench's nodes sourcep and sourcen

@@ -32,9 +32,21 @@ alter vkeepgatep dc = $tran_gatep
 alter vkeepgaten dc = $tran_gaten
 alter vkeepholdp dc = $tran_holdp
 alter vkeepholdn dc = $tran_holdn
+let lift_wellp = $tran_wellp/150e3
+let lift_welln = $tran_welln/150e3
+set lift_wellp = $&lift_wellp
+set lift_welln = $&lift_welln
+alter ikeepwellp dc = $lift_wellp
+alter ikeepwelln dc = $lift_welln
 
 * operating point, with one correction of the keepers for junction leakage
 op
+let lift_wellp = $lift_wellp*$tran_wellp/v(xdut.wellp)
+let lift_welln = $lift_welln*$tran_welln/v(xdut.welln)
+set lift_wellp = $&lift_wellp
+set lift_welln = $&lift_welln
+alter ikeepwellp dc = $lift_wellp
+alter ikeepwelln dc = $lift_welln
 let keep_gatep = 2*$tran_gatep - v(xdut.xcore.xsamplerp.gate)
 let keep_gaten = 2*$tran_gaten - v(xdut.xcore.xsamplern.gate)
 set keep_gatep = $&keep_gatep
@@ -46,9 +58,17 @@ op
 * operating point against the transient
 let error_gate = max(abs(v(xdut.xcore.xsamplerp.gate) - $tran_gatep), abs(v(xdut.xcore.xsamplern.gate) - $tran_gaten))
 let error_sink = max(abs(@m.xdut.xfollowerp.xms.msky130_fd_pr__nfet_01v8[id]/$tran_sinkp - 1), abs(@m.xdut.xfollowern.xms.msky130_fd_pr__nfet_01v8[id]/$tran_sinkn - 1))
-echo "op_gate_error_mv = $&error_gate"
+let error_gate_mv = error_gate*1e3
+echo "op_gate_error_mv = $&error_gate_mv"
+let error_well = max(abs(v(xdut.wellp) - $tran_wellp), abs(v(xdut.welln) - $tran_welln))
+let error_well_mv = error_well*1e3
+echo "op_well_error_mv = $&error_well_mv"
 if error_gate > 5e-3
   echo "Error: boosted gates in the operating point differ from the transient"
+  quit 1
+end
+if error_well > 5e-3
+  echo "Error: switch wells in the operating point differ from the transient"
   quit 1
 end
 if error_sink > 0.05

@@ -1,5 +1,6 @@
 Nephold SFDR, power and headroom
 .include $ROOT/benches/harness.inc
+.include $ROOT/benches/charge.inc
 
 * quiet inputs until the sine starts at clock 24
 .param tsine=96n
