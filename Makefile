@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim gmid wells test signoff sfdr-tt convergence cpu keeper-check clean
+.PHONY: all cosim gmid wells test signoff sfdr-tt convergence cpu keeper-check crossings clean
 
 all: cosim gmid wells
 
@@ -46,6 +46,10 @@ cpu: cosim wells
 # feedthrough and noise must be voided without their keepers, recorded in runs/
 keeper-check: cosim wells
 	bash scripts/keeper_check.sh
+
+# each block's shortest bench at the crossings of the ranges, recorded in runs/
+crossings: cosim wells
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build
