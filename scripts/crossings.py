@@ -79,7 +79,7 @@ def run(bench):
     """One bench at every crossing, with what signoff sim printed."""
     print(f"crossings: {bench}", flush=True)
     names = ",".join(corner["name"] for corner in CORNERS)
-    result = subprocess.run(["signoff", "sim", CROSSED, bench, "--corner", names, "--samples", "0"],
+    result = subprocess.run(["signoff", "sim", CROSSED, bench, "--corner", names, "--samples", "0", "-j", "2"],
                             cwd=ROOT, capture_output=True, text=True)
     lines = [line for line in result.stdout.splitlines() if line.startswith(f"{bench} ") or line.startswith("row ")]
     if not lines:
