@@ -80,8 +80,8 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - L4
      - Power is the mean of the supply current resampled on a fixed grid, so narrow solver spikes can decide it.
      - moderate
-     - Not yet fixed. Power is to be taken from the charge drawn over the solver's own points.
-     - a measurement test with a narrow spike on an uneven grid (not yet run)
+     - The sfdr deck mirrors the supply current into 1 nF (``benches/charge.inc``), so the solver integrates the charge on its own points, and power is the charge drawn over the record times the supply over its length.
+     - ``tests/test_power.py`` (run: 6 ps spikes of 100 mA every 2.13 ns on 1 mA, read on the 10 ps output grid, give 1.2817 mA from the charge against 1.2817 mA exactly, and 1.4694 mA from the resampled current); sfdr at tt (run, 2.743 mW on the schematic)
    * - L5
      - The bias node settles with a time constant of about 12 ns and is about 12 mV from its final value at the reset release, and it carries the sinks' drain coupling.
      - moderate
@@ -90,8 +90,8 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - L6
      - The operating-point checks of R1 do not cover the switch wells.
      - moderate
-     - Not yet fixed. The feedthrough and noise decks are to check the wells against the transient.
-     - ``make keeper-check``, rerun (not yet run)
+     - The feedthrough and noise decks check both well voltages against the end of the transient (5 mV). In track the wells float at about 0.16 V on their resistors, so the noise deck lifts them there with noiseless current sources, corrected once for the diodes. Noise at tt moved from 241.04 to 240.98 µV.
+     - ``make keeper-check`` (run, ``runs/keeper_check.txt``: feedthrough and noise are voided without their keepers, and noise is voided by the well check when the wells are not lifted, case ``tests/cases/no_well_keepers.patch``)
    * - L7
      - BSIM4 has no drain-to-source fringe, so the schematic's feedthrough omits the path that the layout adds (about 3 fF, near -50 dB).
      - moderate
