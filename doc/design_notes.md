@@ -29,3 +29,5 @@ Each entry is a failure met while building the first circuit, with its cause and
 - The SFDR post script failed when the power window ended exactly at the last time point. The record runs 2 ns past the last sample.
 - Saving every node of the 96-clock record wrote a raw file of about 1 GB. The deck writes on the 10 ps output grid and the post script removes the raw file once it has read it.
 - The first SFDR measurement counted the Nyquist bin at twice its amplitude. The spectrum is now scaled to single-sided amplitudes, which a test checks.
+- Power read as the mean of the supply current on the output grid gave one figure per narrow spike that the grid happened to catch. The sfdr deck mirrors the supply current into 1 nF and the post script takes the charge drawn over the record. The integrator first sat in the shared harness, where the feedthrough deck's own `op` found its node with no DC path and gave a singular matrix. Only the sfdr deck includes it now, with a `.ic` that holds the node during the transient's operating point.
+- In track the switch wells float at about 0.16 V on their resistors, while the operating point left them at ground. The noise deck lifts them with noiseless current sources and checks them against the transient, and the feedthrough deck checks that they are grounded in hold.
