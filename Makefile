@@ -3,9 +3,9 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim gmid wells test signoff sfdr-tt convergence cpu keeper-check clean
+.PHONY: all cosim gmid wells layout layout-picture test signoff sfdr-tt convergence cpu keeper-check clean
 
-all: cosim gmid wells
+all: cosim gmid wells layout
 
 # calibration logic for d_cosim, from source
 cosim: build/cosim/nephold_cal_cosim.so
@@ -18,6 +18,16 @@ wells: build/wells/nephold_diode_pw2dn.spice
 
 build/wells/nephold_diode_pw2dn.spice: scripts/well_cards.py
 	$(PYTHON) scripts/well_cards.py build/wells
+
+# drawn core
+layout: build/gds/nephold_core.gds
+
+build/gds/nephold_core.gds: layout/nephold_core.py
+	$(PYTHON) layout/nephold_core.py build/gds/nephold_core.gds
+
+# picture of the drawn core, committed
+layout-picture: build/gds/nephold_core.gds
+	$(PYTHON) scripts/layout_png.py build/gds/nephold_core.gds doc/nephold_core_layout.png
 
 # gm/ID tables at every locked corner
 gmid: build/gmid/nfet_01v8_tt.csv

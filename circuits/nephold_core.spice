@@ -8,13 +8,4 @@ Xsamplern inn holdn welln phi_t phi_tb phi_b vdd vss nephold_sampler
 * hold the samples
 XCholdp holdp vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1.02 pF, kT/C noise 64 uV rms per side
 XCholdn holdn vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1.02 pF, kT/C noise 64 uV rms per side
-
-* add wire loads
-* The input and hold runs are about 30 um of metal each, beside a grounded shield.
-Cwire_inp inp vss 5f
-Cwire_inn inn vss 5f
-Cwire_holdp holdp vss 5f
-Cwire_holdn holdn vss 5f
-Cwire_wellp wellp vss 1f
-Cwire_welln welln vss 1f
 .ends nephold_core

@@ -62,12 +62,4 @@ XMoff middle phi_tb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
 * the boosted gate across this device's oxide when phi_t falls.
 XMprecharge vdd phi_t middle vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
 + as=0.58 ad=1.16 ps=4.58 pd=9.16 $ gate reaches 1 V 130 ps into track at tt
-
-* add wire loads
-Cwire_gate gate vss 4f
-Cwire_top top vss 2f
-Cwire_bottom bottom vss 6f
-Cwire_nwell top vss 4f $ n-well of Mcharge and Mpass, which sits at the top plate
-Cwire_well well vss 2f
-Cwire_pass pass vss 1f
 .ends nephold_sampler
