@@ -41,7 +41,7 @@ CUT = dict(
 METALS = ["met1", "met2", "met3", "met4"]
 
 SD = 0.33          # source and drain strip between standard gates
-SHIELD_SD = 0.63   # main switch strip, wide enough for a grounded strip over each gate
+SHIELD_SD = 0.63   # main switch strip, wide enough for a grounded strip beside it
 TRACK = 0.5        # channel track pitch
 
 
@@ -120,7 +120,7 @@ def mos(d, x, y, w, l, nf, channel, sd=SD, shields=False):
     implant = "nsdm" if channel == "n" else "psdm"
     d.rect(implant, x - 0.125, y - 0.125, x + width + 0.125, y + finger + 0.125)
 
-    # gates and the bar that joins them
+    # join the gates with a contacted bar
     gates = [snap(x + sd + i * (l + sd)) for i in range(nf)]
     for gate in gates:
         d.rect("poly", gate, y - 0.46, gate + l, y + finger + 0.13)
@@ -137,7 +137,7 @@ def mos(d, x, y, w, l, nf, channel, sd=SD, shields=False):
     for centre in strips:
         contact_column(d, centre, y + 0.06, y + finger - 0.06)
 
-    # ground the strip over each gate
+    # ground a strip over each gate
     if shields:
         for gate in gates:
             centre = gate + l / 2
@@ -215,7 +215,9 @@ def switch(cell):
     device = mos(d, 0, 0, MAIN["w"], MAIN["l"], MAIN["nf"], "n", sd=SHIELD_SD, shields=True)
     strips, top = device["strips"], device["top"]
 
-    # input strips up to the input bus, hold strips down to the hold bus
+    # take the input strips up and the hold strips down
+    # A grounded li and first-metal strip runs over every gate, so that no input strip faces a hold
+    # strip. Side by side they would couple about 3 fF, which is -50 dB on 1 pF.
     for index, centre in enumerate(strips):
         if index % 2 == 0:
             d.rect("met1", centre - 0.115, 0.08, centre + 0.115, top + 1.4)
@@ -224,7 +226,7 @@ def switch(cell):
     d.rect("met1", strips[0] - 0.115, top + 1.0, strips[-1] + 0.115, top + 1.4)
     d.rect("met1", strips[1] - 0.115, -1.4, strips[-2] + 0.115, -1.0)
 
-    # tap rings and wells
+    # ring the p-well with taps, and the deep n-well with an n-well ring at vdd
     ring = (-1.0, -0.9, device["right"] + 0.55, top + 0.6)
     tap_ring(d, ring[0] - 0.29, ring[1] - 0.29, ring[2] + 0.29, ring[3] + 0.29, "p")
     well = (ring[0] - 0.59, ring[1] - 0.59, ring[2] + 0.59, ring[3] + 0.59)
@@ -237,10 +239,10 @@ def switch(cell):
                            (well[2], well[1], deep[2] + 0.5, well[3])):
         d.rect("nwell", x0, y0, x1, y1)
 
-    # grounded plate over the fingers, joined to every shield
+    # cover the fingers with a grounded plate that joins the strips over the gates
     d.rect("met2", -0.3, -0.5, device["right"] + 0.3, top + 0.45)
 
-    # stacks up to the routing metals
+    # stack up to the routing metals
     gate = (-0.75, -0.325)
     d.rect("met1", -0.9, -0.47, -0.255, -0.18)
     d.stack(*gate, "met1", "met3")
@@ -249,7 +251,7 @@ def switch(cell):
     drain = (strips[-1] - 0.1, top + 1.2)
     d.stack(*drain, "met1", "met3")
 
-    # well and supply pads on the rings
+    # pad the well and supply rings
     well_pad = (well[0] - 0.9, 1.5)
     d.cuts("mcon", ring[0] - 0.29, 1.415, ring[0], 1.585, 0.17, 0.19)
     d.rect("met1", well_pad[0] - 0.2, 1.35, ring[0], 1.65)
@@ -278,7 +280,7 @@ ROW = [
 TRACKS = ["vss", "vdd", "phi_b", "phi_tb", "phi_t", "well", "middle", "pass", "bottom", "in", "gate", "top"]
 SHARED = ["vss", "vdd", "phi_b", "phi_tb", "phi_t"]
 
-HALF = 24.5              # the n side mirrors the p side about x = 0
+HALF = 24.5              # half width, room for the bootstrap row; the n side mirrors the p side about x = 0
 SWITCH_ORIGIN = (-14.79, 27.0)
 ROW_Y = 43.0             # bottom of the bootstrap diffusion
 
@@ -290,7 +292,7 @@ def half(cell, switch_cell, pins):
     tallest = max(size["w"] / size["nf"] for size, *_ in ROW)
     track_y = {net: snap(ROW_Y + tallest + 0.7 + k * TRACK) for k, net in enumerate(TRACKS)}
 
-    # hold capacitor, bottom plate down to the ground rail
+    # draw the hold capacitor, its bottom plate down to the ground rail
     mim(d, -23.9, 0.5, HOLD["w"], HOLD["l"])
     d.rect("met3", -24.04, -0.7, -1.36, 0.36)
     for x in range(-23, -1, 2):
@@ -310,7 +312,8 @@ def half(cell, switch_cell, pins):
     plate = placed["plate"]
     d.wire("met2", [plate, (plate[0], 24.0), (-0.6, 24.0)], 0.3)
 
-    # well resistor beside the switch, well end at the top left
+    # place the well resistor beside the switch, well end at the top left
+    # Straight pieces joined on first metal keep w exact, since LVS merges series resistors.
     well_head, ground_head = resistor_block(d, -10.9, 24.6, BODY_RESISTOR["pieces"],
                                             BODY_RESISTOR["l"] / BODY_RESISTOR["pieces"])
     d.wire("met2", [well_head, (placed["well"][0], well_head[1]), placed["well"]], 0.3)
@@ -319,13 +322,13 @@ def half(cell, switch_cell, pins):
     d.rect("met1", ground_head[0] - 0.125, ground_head[1] - 0.15, -0.45, ground_head[1] + 0.15)
     d.via("via1", -0.6, ground_head[1])
 
-    # ground lane from the channel down to the hold capacitor rail
+    # run a ground lane from the channel down to the hold capacitor rail
     d.rect("met2", -0.9, -0.6, -0.3, track_y["vss"] + 0.15)
 
-    # bootstrap row, every strip and gate rising to its track
-    risers = [(-24.17, ROW_Y - 0.95, "vss")]
+    # draw the bootstrap row, every strip and gate rising to its track
+    risers = [(-HALF + 0.33, ROW_Y - 0.95, "vss")]
     wells = {}
-    x = -23.2
+    x = -HALF + 1.3
     for size, channel, even, odd, gate, body in ROW:
         if body and body not in wells:
             x += 1.5 if wells else 0.3
@@ -337,10 +340,10 @@ def half(cell, switch_cell, pins):
             wells.setdefault(body, [x - 0.18, 0])[1] = device["right"] + 0.78
         x = device["right"] + 0.75
     if max(right for _, right in wells.values()) > -0.7:
-        raise SystemExit("bootstrap row is wider than the half core")
+        raise SystemExit("bootstrap row is wider than the half core, raise HALF")
 
-    # substrate and n-well taps
-    tap_strip(d, -24.3, ROW_Y - 0.95, -8.8, "p")
+    # tap the substrate and the n-wells
+    tap_strip(d, -HALF + 0.2, ROW_Y - 0.95, min(left for left, _ in wells.values()) - 0.6, "p")
     for body, (left, right) in wells.items():
         tap_strip(d, left + 0.18, ROW_Y - 0.95, right - 0.18, "n")
         tallest_p = max(size["w"] / size["nf"] for size, channel, *_ in ROW if channel == "p")
@@ -352,7 +355,7 @@ def half(cell, switch_cell, pins):
         d.via("via1", centre, track_y[net])
         terminals[net].append(centre)
 
-    # boot capacitor above the channel
+    # put the boot capacitor above the channel
     boot = (-17.5, snap(track_y["top"] + 1.8))
     mim(d, boot[0], boot[1], BOOT["w"], BOOT["l"])
     bottom_plate, top_plate = -16.0, -3.5
@@ -360,7 +363,7 @@ def half(cell, switch_cell, pins):
     d.rect("met4", top_plate - 0.5, track_y["top"] - 0.25, top_plate + 0.5, boot[1] + 1.0)
     terminals["top"].append(top_plate)
 
-    # long runs on the third metal
+    # run the long connections on the third metal
     long_runs = dict(zip(["in", "vdd", "gate", "well", "bottom"],
                          [placed["drain"], placed["vdd"], placed["gate"], well_head, (bottom_plate, boot[1])]))
     for net, (rx, ry) in long_runs.items():
@@ -369,7 +372,7 @@ def half(cell, switch_cell, pins):
         terminals[net].append(rx)
     points["gate"] = (placed["gate"][0], 40.0)
 
-    # channel tracks, shared ones running to the centre line
+    # draw the channel tracks, shared ones to the centre line
     for net, xs in terminals.items():
         left = -HALF if net == "in" else min(xs) - 0.2
         right = 0.0 if net in SHARED else max(xs) + 0.2
@@ -386,7 +389,7 @@ def main(path):
     half_cell = library.new_cell("nephold_half")
     points = half(half_cell, switch_cell, pins)
 
-    # p side as drawn, n side mirrored about x = 0
+    # mirror the p side about x = 0 for the n side
     top.add(gdstk.Reference(half_cell))
     top.add(gdstk.Reference(half_cell, rotation=math.pi, x_reflection=True))
 
