@@ -7,18 +7,18 @@ Nephold drawn core hold feedthrough
 .include $ROOT/build/wells/nephold_diode_pw2dn.spice
 .include $ROOT/build/wells/nephold_diode_ps2dn.spice
 
-* quiet inputs through 50 ohm with a differential AC term
+* feed quiet inputs through 50 ohm, with a differential AC term
 vsourcep sourcep 0 dc {vcm} ac 0.5
 vsourcen sourcen 0 dc {vcm} ac 0.5 180
 rsourcep sourcep inp 50
 rsourcen sourcen inn 50
 
-* clock through 50 ohm, high for track; the comparator strobe stays off
+* clock through 50 ohm, high for track, with the comparator strobe disabled
 vclock clocksource 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
 rclock clocksource clk 50
 xclocks clk vss phi_t phi_tb phi_b strobe vdd vss nephold_clocks
 
-* core, its well junctions, and the followers with their loads
+* load the core with its well junctions and the followers
 xdut inp inn holdp holdn wellp welln phi_t phi_tb phi_b vdd vss nephold_core
 xwells wellp welln outp outn vdd vss nephold_wells
 xfollowerp holdp outp nbias vdd vss nephold_follower
@@ -27,7 +27,7 @@ xbias ibias nbias pbias vdd vss nephold_bias
 xloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
-* keepers for nodes with no DC path, 10 Mohm to sources that the control section sets
+* keep nodes with no DC path, 10 Mohm to sources that the control section sets
 * The gate nets carry the flat names of the extracted core.
 rkeepholdp holdp keepholdp 10meg
 rkeepholdn holdn keepholdn 10meg
@@ -38,7 +38,7 @@ rkeepgaten xdut.xsamplern_gate keepgaten 10meg
 vkeepgatep keepgatep 0 {vcm}
 vkeepgaten keepgaten 0 {vcm}
 
-* opens the body switches when its resistance is lowered
+* open the body switches by lowering this resistance
 rtie phi_b tie 1e12
 vtie tie 0 0
 
