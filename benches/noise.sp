@@ -47,8 +47,8 @@ set lift_wellp = $&lift_wellp
 set lift_welln = $&lift_welln
 alter ikeepwellp dc = $lift_wellp
 alter ikeepwelln dc = $lift_welln
-let keep_gatep = 2*$tran_gatep - v(xdut.xcore.xsamplerp.gate)
-let keep_gaten = 2*$tran_gaten - v(xdut.xcore.xsamplern.gate)
+let keep_gatep = 2*$tran_gatep - v(xdut.xcore.xsamplerp_gate)
+let keep_gaten = 2*$tran_gaten - v(xdut.xcore.xsamplern_gate)
 set keep_gatep = $&keep_gatep
 set keep_gaten = $&keep_gaten
 alter vkeepgatep dc = $keep_gatep
@@ -56,7 +56,7 @@ alter vkeepgaten dc = $keep_gaten
 op
 
 * operating point against the transient
-let error_gate = max(abs(v(xdut.xcore.xsamplerp.gate) - $tran_gatep), abs(v(xdut.xcore.xsamplern.gate) - $tran_gaten))
+let error_gate = max(abs(v(xdut.xcore.xsamplerp_gate) - $tran_gatep), abs(v(xdut.xcore.xsamplern_gate) - $tran_gaten))
 let error_sink = max(abs(@m.xdut.xfollowerp.xms.msky130_fd_pr__nfet_01v8[id]/$tran_sinkp - 1), abs(@m.xdut.xfollowern.xms.msky130_fd_pr__nfet_01v8[id]/$tran_sinkn - 1))
 let error_gate_mv = error_gate*1e3
 echo "op_gate_error_mv = $&error_gate_mv"

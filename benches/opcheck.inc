@@ -3,8 +3,8 @@
 let last = length(time) - 1
 let tran_holdp = v(xdut.holdp)[last]
 let tran_holdn = v(xdut.holdn)[last]
-let tran_gatep = v(xdut.xcore.xsamplerp.gate)[last]
-let tran_gaten = v(xdut.xcore.xsamplern.gate)[last]
+let tran_gatep = v(xdut.xcore.xsamplerp_gate)[last]
+let tran_gaten = v(xdut.xcore.xsamplern_gate)[last]
 let tran_wellp = v(xdut.wellp)[last]
 let tran_welln = v(xdut.welln)[last]
 let tran_sinkp = @m.xdut.xfollowerp.xms.msky130_fd_pr__nfet_01v8[id][last]

@@ -3,11 +3,12 @@
 
 * sample onto the hold node
 * The body is the well net, a p-well of its own over deep n-well, so that it can
-* float in track. The hold side takes the four inner diffusion strips. Doubling
+* float in track. The hold side takes the four inner diffusion strips, which
+* are drawn 0.63 um wide to keep drain and source metal apart. Doubling
 * the width reaches 28 ohm at ss_hot but doubles the pedestal and takes SFDR at
 * tt from 80 dB to 65 dB.
 XMmain in gate hold well sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8
-+ as=3.48 ad=4.35 ps=26.32 pd=32.9 $ Ron 40 ohm at tt, 56 ohm at ss_hot, eight 3 um fingers fit an 8 x 8 um well
++ as=7.56 ad=9.45 ps=29.04 pd=36.3 $ Ron 40 ohm at tt, 56 ohm at ss_hot, eight 3 um fingers in a 9.6 x 5.7 um well
 
 * float the well in track, ground it in hold
 XRbody well vss vss sky130_fd_pr__res_high_po w=0.35 l=150 $ 150 kohm typical, 128 kohm at res low

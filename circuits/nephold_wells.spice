@@ -2,14 +2,16 @@
 .subckt nephold_wells wellp welln outp outn vdd vss
 
 * model the switch p-wells
-* An 8 x 8 um well holds the 24 um switch in eight 3 um fingers with its tap
-* ring. The diodes take area and perim, and silently ignore pj, which would
-* drop the sidewall and a third of the capacitance. They are the kit's cards
-* with rs scaled by area (scripts/well_cards.py), because the kit's own rs of
-* picohms gives false microamps and no operating point through the 150 kohm
-* well resistor.
-XDswitchp wellp vdd nephold_diode_pw2dn area=64 perim=32
-XDswitchn welln vdd nephold_diode_pw2dn area=64 perim=32
+* The drawn well of each switch is 9.60 x 5.68 um inside its tap ring. The
+* diodes are the kit's cards with rs scaled by area (scripts/well_cards.py),
+* because the kit's own rs of picohms gives false microamps and no operating
+* point through the 150 kohm well resistor. They take area and perim, and
+* silently ignore pj, which would drop the sidewall and a third of the
+* capacitance. The extracted core also carries this junction as a linear
+* 8.4 fF to vdd, so the well capacitance is counted twice, which errs toward
+* more feedthrough.
+XDswitchp wellp vdd nephold_diode_pw2dn area=54.5 perim=30.6
+XDswitchn welln vdd nephold_diode_pw2dn area=54.5 perim=30.6
 
 * model the follower p-wells
 * Each follower body is tied to its source. A 30 x 13 um well holds the
@@ -18,10 +20,10 @@ XDfollowerp outp vdd nephold_diode_pw2dn area=390 perim=86
 XDfollowern outn vdd nephold_diode_pw2dn area=390 perim=86
 
 * model the deep n-wells over substrate
-* Each deep n-well extends 2 um past its p-well on every side to take the
-* n-well ring, giving 12 x 12 um for a switch and 34 x 17 um for a follower.
-XDdeepswitchp vss vdd nephold_diode_ps2dn area=144 perim=48
-XDdeepswitchn vss vdd nephold_diode_ps2dn area=144 perim=48
+* A switch's deep n-well is drawn 11.80 x 7.88 um. A follower's is estimated
+* at 34 x 17 um, 2 um past its p-well on every side for the n-well ring.
+XDdeepswitchp vss vdd nephold_diode_ps2dn area=93.0 perim=39.4
+XDdeepswitchn vss vdd nephold_diode_ps2dn area=93.0 perim=39.4
 XDdeepfollowerp vss vdd nephold_diode_ps2dn area=578 perim=102
 XDdeepfollowern vss vdd nephold_diode_ps2dn area=578 perim=102
 .ends nephold_wells
