@@ -22,7 +22,8 @@ vholdcmp hold_cmp 0 0
 
 * ties for the trim code and done, open during the transient
 * An operating point restarts the cosimulated logic at code 0 with done low, which sends the
-* whole DAC to outn. The first buffer of each bit is held at its transient level for the .noise.
+* whole DAC to outn. The first buffer of each bit is held at its transient level for the .noise,
+* and the one that disagrees with the logic drives a fraction of a milliamp into its tie.
 rtietrimb5 xdut.trimb5 tietrimb5 1e12
 rtietrimb4 xdut.trimb4 tietrimb4 1e12
 rtietrimb3 xdut.trimb3 tietrimb3 1e12

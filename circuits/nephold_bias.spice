@@ -7,11 +7,13 @@ Cwire_ibias ibias vss 5f
 * isolate the diode from the sink gates
 XRlink ibias nbias vss sky130_fd_pr__res_high_po w=0.69 l=1.5
 
-* 29 uA into the PMOS reference, four 7.3 uA DAC units: 1.7 mV steps and 59 mV reach at tt (trim bench)
-XMr pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=18.8 l=1 nf=4 as=2.73 ad=2.73 ps=22.6 pd=22.6
+* 117 uA into the PMOS reference, sixteen 7.3 uA DAC units
+* The reference must pull the DAC gates, about 800 um2, down from vdd at power-up. With four
+* units it took 200 ns to settle, with sixteen about 100 ns, for 0.16 mW more.
+XMr pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=75.2 l=1 nf=16 as=10.9 ad=10.9 ps=90.4 pd=90.4
 
-* PMOS diode, four DAC unit cells in parallel (8/1.5 each)
-XMp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1.5 nf=4 as=4.64 ad=4.64 ps=36.6 pd=36.6
+* PMOS diode, sixteen DAC unit cells in parallel (8/1.5 each)
+XMp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=1.5 nf=16 as=18.6 ad=18.6 ps=146.4 pd=146.4
 
 Cwire_nbias nbias vss 20f
 Cwire_pbias pbias vss 10f
