@@ -1,12 +1,13 @@
 Nephold hold feedthrough
 .include $ROOT/benches/harness.inc
 .include $ROOT/benches/keepers.inc
+.include $ROOT/benches/codeties.inc
 
 * quiet inputs with a differential AC term
 vsourcep sourcep 0 dc {vcm} ac 0.5
 vsourcen sourcen 0 dc {vcm} ac 0.5 180
 
-* reset throughout, so the code stays at 32
+* reset throughout, so the code stays at 32 in the transient
 vreset rst_n 0 0
 vholdcmp hold_cmp 0 0
 
@@ -22,6 +23,7 @@ save all
 + @m.xdut.xfollowerp.xms.msky130_fd_pr__nfet_01v8[id] @m.xdut.xfollowern.xms.msky130_fd_pr__nfet_01v8[id]
 tran 10p 19.5n 0 10p
 .include $ROOT/benches/opcheck.inc
+.include $ROOT/benches/codehold.inc
 alter vkeepholdp dc = $tran_holdp
 alter vkeepholdn dc = $tran_holdn
 
@@ -55,6 +57,7 @@ if error_sink > 0.05
   echo "Error: sink currents in the operating point differ from the transient"
   quit 1
 end
+.include $ROOT/benches/outcheck.inc
 
 * body switch working
 ac lin 1 122e6 122e6

@@ -20,24 +20,7 @@ xdut vinp vinn outp outn clk ibias rst_n hold_cmp done vdd vss nephold_top
 vreset rst_n 0 0
 vholdcmp hold_cmp 0 0
 
-* ties for the trim code and done, open during the transient
-* An operating point restarts the cosimulated logic at code 0 with done low, which sends the
-* whole DAC to outn. The first buffer of each bit is held at its transient level for the .noise,
-* and the one that disagrees with the logic drives a fraction of a milliamp into its tie.
-rtietrimb5 xdut.trimb5 tietrimb5 1e12
-rtietrimb4 xdut.trimb4 tietrimb4 1e12
-rtietrimb3 xdut.trimb3 tietrimb3 1e12
-rtietrimb2 xdut.trimb2 tietrimb2 1e12
-rtietrimb1 xdut.trimb1 tietrimb1 1e12
-rtietrimb0 xdut.trimb0 tietrimb0 1e12
-rtiedone_b xdut.done_b tiedone_b 1e12
-vtietrimb5 tietrimb5 0 0
-vtietrimb4 tietrimb4 0 0
-vtietrimb3 tietrimb3 0 0
-vtietrimb2 tietrimb2 0 0
-vtietrimb1 tietrimb1 0 0
-vtietrimb0 tietrimb0 0 0
-vtiedone_b tiedone_b 0 0
+.include $ROOT/benches/codeties.inc
 
 .control
 set num_threads=1
@@ -58,16 +41,7 @@ set lift_welln = $&lift_welln
 alter ikeepwellp dc = $lift_wellp
 alter ikeepwelln dc = $lift_welln
 
-* hold the code and done at their transient levels
-foreach node trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 done_b
-  let level = v(xdut.$node)[last]
-  alter vtie$node dc = $&level
-  alter rtie$node = 1
-end
-let tran_outp = v(outp)[last]
-let tran_outn = v(outn)[last]
-set tran_outp = $&tran_outp
-set tran_outn = $&tran_outn
+.include $ROOT/benches/codehold.inc
 
 * operating point, with one correction of the keepers for junction leakage
 op
@@ -105,12 +79,7 @@ if error_sink > 0.05
   echo "Error: sink currents in the operating point differ from the transient"
   quit 1
 end
-let error_out = max(abs(v(outp) - $tran_outp), abs(v(outn) - $tran_outn))
-echo "op_output_error_v = $&error_out"
-if error_out > 5e-3
-  echo "Error: outputs in the operating point differ from the transient"
-  quit 1
-end
+.include $ROOT/benches/outcheck.inc
 
 * .noise estimate, differential output into the load
 noise v(outp,outn) vsourcep dec 20 1k 100G

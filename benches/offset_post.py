@@ -7,11 +7,11 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
 PERIOD = 4e-9
-RELEASE = 117e-9
-HOLD_CMP_RISE = 184e-9
+RELEASE = 125e-9
+HOLD_CMP_RISE = 192e-9
 BEFORE_FIRST_CLOCK = 4
 BEFORE_LEVELS = 25
-AFTER_FIRST_CLOCK = 47
+AFTER_FIRST_CLOCK = 49
 AFTER_LEVELS = 61
 IDLE_CLOCKS = 4
 READ_BEFORE_TRACK = 100e-12

@@ -2,12 +2,12 @@ Nephold SFDR, power and headroom
 .include $ROOT/benches/harness.inc
 .include $ROOT/benches/charge.inc
 
-* quiet inputs until the sine starts at clock 24
-.param tsine=96n
+* quiet inputs until the sine starts at clock 51
+.param tsine=204n
 vsourcep sourcep 0 dc {vcm} sin({vcm} {amp} {fin} {tsine} 0 0)
 vsourcen sourcen 0 dc {vcm} sin({vcm} {-amp} {fin} {tsine} 0 0)
 
-* release reset mid-track after four clocks, comparator only in calibration
+* comparator only in calibration
 vreset rst_n 0 pwl(0 0 {trelease} 0 {trelease+edge} {vdd})
 vholdcmp hold_cmp 0 0
 
@@ -20,7 +20,7 @@ option interp
 
 * every node, for device stress from power-up
 save all
-tran 10p 386n 0 10p
+tran 10p 494n 0 10p
 write sfdr.raw
 .endc
 .end

@@ -7,8 +7,8 @@ import measure  # noqa: E402
 import stress  # noqa: E402
 
 PERIOD = 4e-9
-SINE_CLOCK = 24
-FIRST_SAMPLE = 32
+SINE_CLOCK = 51
+FIRST_SAMPLE = 59
 SAMPLES = 64
 FUNDAMENTAL_BIN = 31
 READ_BEFORE_TRACK = 100e-12

@@ -4,8 +4,9 @@
 .options reltol=1e-4 vntol=1e-7 abstol=1e-12 chgtol=1e-14 method=gear
 
 * clock period and stimulus defaults
+* Reset is released mid-track of clock 31, after the bias has started up (startup bench).
 .param period=4n edge=40p fin=121.09375e6 vcm=1.0 amp=0.2 vdiff=0
-.param trelease=17n
+.param trelease=125n
 
 * supply and bias input
 vsupply vdd 0 {vdd}
