@@ -18,8 +18,8 @@ XMtb_drv_n phi_tb tb_pre2 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 as=3.
 * delay phi_t
 XMdly1_p dly1 phi_t vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum inverter, sets the phi_b delay with the NOR
 XMdly1_n dly1 phi_t vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ minimum width
-XMdly2_p late dly1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum inverter
-XMdly2_n late dly1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ minimum width
+XMdly2_p late dly1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ twice the first stage, its gate load keeps the kick from phi_t on dly1 small
+XMdly2_n late dly1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ half the PMOS
 
 * form body phase
 * phi_b is gated by a delayed copy of phi_t, not of clk, so it cannot rise before the
@@ -33,11 +33,24 @@ XMb_p_clk phi_b clk b_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad
 XMb_n_clk phi_b clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ phi_b falls 26 to 37 ps after clk rises, ahead of phi_t (77 ps at ff_cold)
 XMb_n_late phi_b late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ only holds phi_b low in track
 
+* tie the PMOS stack node low in track
+* Left floating, b_mid took the channel charge of XMb_p_late when late rose and sat
+* 0.23 V above vdd at ff_cold. It also shared that charge onto phi_b at the clock's
+* falling edge, before late had fallen.
+XMb_tie b_mid late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um, so that the fast rise of late cannot lift b_mid above vdd before it conducts
+
 * gate comparator strobe
 XMs_nand_pb s_nand phi_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ strobe follows phi_b by 80 to 120 ps over the corners
 XMs_nand_pe s_nand cmp_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ same as XMs_nand_pb
 XMs_nand_nb s_nand phi_b s_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ stacked, same as the PMOS
 XMs_nand_ne s_mid cmp_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ stacked, same as the PMOS
+
+* tie the NMOS stack node high while the strobe is disabled
+* cmp_en falls just after phi_b at the end of calibration. Left floating, s_mid took
+* the channel charge of XMs_nand_ne and sat 0.24 V below ground at ff_cold.
+XMs_tie s_mid cmp_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum, only charges the stack node
+
+* drive strobe
 XMs_drv_p strobe s_nand vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58 $ drives the comparator strobe input (6 um of gate) and wire
 XMs_drv_n strobe s_nand vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half the PMOS
 

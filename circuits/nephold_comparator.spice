@@ -31,14 +31,27 @@ XMbuf_pb set_b outb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0
 XMbuf_nb set_b outb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matches XMbuf_na
 
 * hold decision
-XMsr_pset dec set_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 as=0.87 ad=0.435 ps=7.16 pd=3.58 $ dec rises 50 ps after set_b into 8 fF at ss_cold
-XMsr_pqb dec dec_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ holds dec only
-XMsr_nqb dec dec_b sr_set vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ stacked pull-down, dec falls 30 ps later than it rises
-XMsr_nset sr_set set_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matches XMsr_nqb
-XMsr_pclear dec_b clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 as=0.87 ad=0.435 ps=7.16 pd=3.58 $ mirror of XMsr_pset
-XMsr_pq dec_b dec vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ mirror of XMsr_pqb
-XMsr_nq dec_b dec sr_clear vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ mirror of XMsr_nqb
-XMsr_nclear sr_clear clear_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ mirror of XMsr_nset
+* The decision is read on the next rising clock edge, more than 1 ns later, so the
+* set-reset latch is kept slow. With fast edges on dec and dec_b, the rising output
+* kicked the other one, still held only by its small PMOS, 0.3 V above vdd at tt.
+XMsr_pset dec set_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ dec rises 110 ps after set_b falls at ss_cold
+XMsr_pqb dec dec_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ holds dec only, minimum overlap with dec_b
+XMsr_nqb dec dec_b sr_set vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ stacked pull-down, dec falls 220 ps after clear_b at ss_cold
+XMsr_nset sr_set set_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matches XMsr_nqb
+XMsr_pclear dec_b clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ mirror of XMsr_pset
+XMsr_pq dec_b dec vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ mirror of XMsr_pqb
+XMsr_nq dec_b dec sr_clear vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ mirror of XMsr_nqb
+XMsr_nclear sr_clear clear_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ mirror of XMsr_nset
+
+* load the latch outputs
+XMsr_load vss dec vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ about 8 fF of gate, keeps the kick from dec_b below 0.1 V at tt
+XMsr_load_b vss dec_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matches XMsr_load
+
+* tie the stack nodes high while set or clear is asserted
+* Left floating, the middle of each pull-down took the channel charge of the lower
+* device as it turned off and sat 0.23 V below ground at ff_cold.
+XMsr_tie_set sr_set set_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum, only charges the stack node
+XMsr_tie_clear sr_clear clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ mirror of XMsr_tie_set
 
 * add wire estimates
 Cwire_xa xa vss 2f
