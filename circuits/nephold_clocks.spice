@@ -28,7 +28,7 @@ XMdly2_n late dly1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.
 * The late device sits at the supply end of the PMOS stack. With its drain on phi_b, the fall
 * of phi_b kicked the weak late node 0.24 V below ground and put 2.13 V across the delay
 * inverter at ff_cold.
-XMb_p_late b_mid late vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58 $ series pair, phi_b rises 150 to 230 ps after phi_t over the corners
+XMb_p_late b_mid late vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58 $ series pair, phi_b rises 150 to 215 ps after phi_t over the corners
 XMb_p_clk phi_b clk b_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58 $ same as XMb_p_late
 XMb_n_clk phi_b clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ phi_b falls 26 to 37 ps after clk rises, ahead of phi_t (77 ps at ff_cold)
 XMb_n_late phi_b late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ only holds phi_b low in track
@@ -40,7 +40,7 @@ XMb_n_late phi_b late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad
 XMb_tie b_mid late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um, so that the fast rise of late cannot lift b_mid above vdd before it conducts
 
 * gate comparator strobe
-XMs_nand_pb s_nand phi_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ strobe follows phi_b by 80 to 120 ps over the corners
+XMs_nand_pb s_nand phi_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ strobe follows phi_b by 75 to 115 ps over the corners
 XMs_nand_pe s_nand cmp_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ same as XMs_nand_pb
 XMs_nand_nb s_nand phi_b s_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ stacked, same as the PMOS
 XMs_nand_ne s_mid cmp_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ stacked, same as the PMOS
@@ -48,7 +48,7 @@ XMs_nand_ne s_mid cmp_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58
 * tie the NMOS stack node high while the strobe is disabled
 * cmp_en falls just after phi_b at the end of calibration. Left floating, s_mid took
 * the channel charge of XMs_nand_ne and sat 0.24 V below ground at ff_cold.
-XMs_tie s_mid cmp_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum, only charges the stack node
+XMs_tie s_mid cmp_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um, so that the rise of cmp_en lifts s_mid less than 0.11 V above vdd
 
 * drive strobe
 XMs_drv_p strobe s_nand vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58 $ drives the comparator strobe input (6 um of gate) and wire
