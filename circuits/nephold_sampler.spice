@@ -45,13 +45,15 @@ XMstart pass phi_t bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * pull the gate down in hold
 * Mcascode has its gate at vdd, so that neither device sees the boosted gate.
-* Mcascode is three times as wide as Moff so that the middle node cannot run
-* ahead of the gate when Moff turns on. At 1.5 times, the middle node fell to
-* 0.63 V while the gate still stood at 2.64 V, which put 2.01 V across Mcascode
-* at ss_hot. Note that nfet_01v8 with w=6 and two or three fingers does not load
-* at ff (u0 turns negative in that bin).
-XMcascode gate vdd middle vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6
-+ as=4.64 ad=3.48 ps=34.32 pd=25.74 $ carries the first rush of Moff at Vgs 0.92 V, at most 1.88 V across it at ss
+* Mcascode is wider than Moff and low-threshold, so that it carries the first rush
+* of Moff at a small Vgs and the middle node cannot run ahead of the gate. The
+* standard device of the same size let the middle node fall to 0.63 V while the
+* gate still stood at 2.64 V, 2.01 V across Mcascode at ss_hot. A wider standard
+* device loads the boosted gate instead (24 um cost 38 mV of boost at ss_hot with
+* cap low). Note that nfet_01v8 with w=6 and two or three fingers does not load at
+* ff (u0 turns negative in that bin).
+XMcascode gate vdd middle vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2
++ as=3.48 ad=1.74 ps=25.16 pd=12.58 $ ID/W 62 uA/um at Vgs 0.9 V ss_hot, twice the standard device
 XMoff middle phi_tb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
 + as=2.32 ad=1.16 ps=17.16 pd=8.58 $ gate falls 90 to 10 % in 45 ps at tt
 
