@@ -18,7 +18,7 @@ XMtb_drv_n phi_tb tb_pre2 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 as=3.
 * delay phi_t
 XMdly1_p dly1 phi_t vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum inverter, sets the phi_b delay with the NOR
 XMdly1_n dly1 phi_t vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ minimum width
-XMdly2_p late dly1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ twice the first stage, its gate load keeps the kick from phi_t on dly1 small
+XMdly2_p late dly1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ twice the first stage, its gate load cuts the kick from phi_t on dly1 from 0.16 to 0.12 V at tt
 XMdly2_n late dly1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ half the PMOS
 
 * form body phase
@@ -37,7 +37,7 @@ XMb_n_late phi_b late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad
 * Left floating, b_mid took the channel charge of XMb_p_late when late rose and sat
 * 0.23 V above vdd at ff_cold. It also shared that charge onto phi_b at the clock's
 * falling edge, before late had fallen.
-XMb_tie b_mid late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um, so that the fast rise of late cannot lift b_mid above vdd before it conducts
+XMb_tie b_mid late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um holds b_mid within 0.12 V of vdd as late rises at tt, 0.14 V at minimum width
 
 * gate comparator strobe
 XMs_nand_pb s_nand phi_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ strobe follows phi_b by 75 to 115 ps over the corners
@@ -48,7 +48,7 @@ XMs_nand_ne s_mid cmp_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58
 * tie the NMOS stack node high while the strobe is disabled
 * cmp_en falls just after phi_b at the end of calibration. Left floating, s_mid took
 * the channel charge of XMs_nand_ne and sat 0.24 V below ground at ff_cold.
-XMs_tie s_mid cmp_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um, so that the rise of cmp_en lifts s_mid less than 0.11 V above vdd
+XMs_tie s_mid cmp_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um holds s_mid within 0.11 V of vdd as cmp_en rises, 0.13 V at minimum width
 
 * drive strobe
 XMs_drv_p strobe s_nand vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58 $ drives the comparator strobe input (6 um of gate) and wire

@@ -44,7 +44,7 @@ XMsr_nq dec_b dec sr_clear vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 a
 XMsr_nclear sr_clear clear_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ mirror of XMsr_nset
 
 * load the latch outputs
-XMsr_load vss dec vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ about 8 fF of gate, keeps the kick from dec_b below 0.1 V at tt
+XMsr_load vss dec vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ about 8 fF of gate, holds the kick from dec_b to 0.1 V at tt
 XMsr_load_b vss dec_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matches XMsr_load
 
 * tie the stack nodes high while set or clear is asserted
