@@ -19,7 +19,7 @@ INPUT = dict(w=8, l=0.15, nf=2)
 RELEASE = dict(w=0.42, l=0.15, nf=1)
 FOLLOW = dict(w=1, l=0.15, nf=1)
 START = dict(w=0.42, l=0.15, nf=1)
-CASCODE = dict(w=12, l=0.15, nf=2)
+CASCODE = dict(w=12, l=0.15, nf=2, lvt=True)
 OFF = dict(w=8, l=0.15, nf=2)
 PRECHARGE = dict(w=4, l=0.15, nf=2)
 
@@ -28,7 +28,7 @@ LAYER = dict(
     polyres=(66, 13), licon=(66, 44), li=(67, 20), mcon=(67, 44), met1=(68, 20),
     via1=(68, 44), met2=(69, 20), via2=(69, 44), met3=(70, 20), via3=(70, 44),
     met4=(71, 20), capm=(89, 44), rpm=(86, 20), nsdm=(93, 44), psdm=(94, 20),
-    npc=(95, 20),
+    npc=(95, 20), lvtn=(125, 44),
 )
 LABEL = dict(li=(67, 5), met1=(68, 5), met2=(69, 5), met3=(70, 5), met4=(71, 5))
 
@@ -333,6 +333,8 @@ def half(cell, switch_cell, pins):
         if body and body not in wells:
             x += 1.5 if wells else 0.3
         device = mos(d, x, ROW_Y, size["w"], size["l"], size["nf"], channel)
+        if size.get("lvt"):
+            d.rect("lvtn", x - 0.18, ROW_Y - 0.18, device["right"] + 0.18, device["top"] + 0.18)
         for index, centre in enumerate(device["strips"]):
             risers.append((centre, ROW_Y - 0.1, even if index % 2 == 0 else odd))
         risers.append((device["gate"][0], ROW_Y - 0.47, gate))
