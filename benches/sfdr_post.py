@@ -13,6 +13,7 @@ SAMPLES = 64
 FUNDAMENTAL_BIN = 31
 READ_BEFORE_TRACK = 100e-12
 CHARGE_FARADS = 1e-9
+STRESS_RULE_V = 1.95
 
 
 def main():
@@ -59,6 +60,8 @@ def main():
     print(f"stress set by {where}, junction reverse bias by {junction_where}")
     for peak, place in ranking[:6]:
         print(f"  stress {peak:.3f} V at {place}")
+    over = [place for peak, place in ranking if peak > STRESS_RULE_V]
+    print(f"{len(over)} terminal pairs above {STRESS_RULE_V} V: {', '.join(over) or 'none'}")
     print(f"junction_reverse_v = {junction:.4f}")
 
 

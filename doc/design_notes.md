@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while building the first circuit, with its cause and the fix. Figures come from the schematic at the corner named.
+Each entry is a failure met while building the circuit, with its cause and the fix. Figures come from the schematic at the corner named, unless an entry says the extracted core.
 
 ## Devices and sizing
 
@@ -13,6 +13,20 @@ Each entry is a failure met while building the first circuit, with its cause and
 - An apparent 2 µA idle current of the comparator was its tail node discharging through the junction after each strobe, not a DC path. A never-strobed run draws 1.8 nA.
 - The delay inverters of the clock block had L = 0.5 µm and put phi_b 430 ps after phi_t. Minimum inverters give 150 to 230 ps over the corners.
 - w = 6 µm in 2 fingers of nfet_01v8 falls in a model bin whose mobility turns negative at ff. The cascoded pull-down uses fingers of 4 µm.
+- The middle nodes of the stacked NAND, NOR and set-reset gates floated once both devices were off. They took the lower device's channel charge and sat 0.23 V past the rail at ff_cold, which put 2.1 V across a device. A small tie device, gated by the same input as the device at the rail, now drives each middle node.
+- The fast rise of one set-reset output kicked the other, held only by a small PMOS, 0.3 V above vdd at tt. The latch was made slower, because its decision is read more than 1 ns later, and each output got about 8 fF of gate load.
+- phi_t's edge kicked the output of the minimum delay inverter 0.16 V above vdd at tt. Doubling the second stage brought it to 0.12 V.
+- The sampler's middle node ran ahead of the boosted gate when Moff turned on, which put 2.01 V across the gate cascode at ss_hot. A wider cascode costs about 2.6 mV of boost for each µm, so a low-threshold cascode of the same size is used.
+- At 1.89 V, the 60 to 130 mV by which fast logic edges overshoot the rail already break the 1.95 V stress rule, so device stress at ff_cold is now set by edge rates: phi_b at each rising clock edge (2.016 V), the kit inverters behind the 20 ps bridges of the calibration logic, and phi_tb. A 10 fF load on phi_b took its overshoot only from 0.114 to 0.085 V, and 100 ps bridge edges, tried in a copy, removed the inverters from the list but left the clock block at 2.02 V. This stays listed.
+- Lowering the follower's Vgs for more sink headroom needs more width or less current, and both slow its output. At ss_hot the hold node needs about 1 ns of the 2 ns track phase, and what the follower has not settled by the end of track is copied into the hold node through Cgs. Three attempts (an 800 µm follower with 0.75 µm sinks, an 800 µm follower with the old sinks, and a 600 µm follower at 0.8 times the current) reached 0.237 to 0.241 V at ss_cold but lost 0.9 dB of SFDR at tt or 12 dB at ss_hot, so the follower is unchanged.
+- From a dead supply, pbias started at vdd, because about 800 µm² of DAC gates held it there, and the 29 µA reference needed 200 ns to pull it down. The reference now runs at 117 µA into sixteen DAC units, and the bias settles in about 100 ns (startup bench).
+
+## Layout
+
+- Magic couples first metal at 0.25 µm spacing by 88 aF/µm and li at 0.31 µm by 57 aF/µm, so switch fingers at the standard pitch put about 3.5 fF from input to hold, about −50 dB on 1 pF. The switch strips are 0.63 µm wide, with a grounded li and first-metal strip over each gate, which leaves 0.106 fF from inp to holdp and −80 dB of extracted feedthrough.
+- The core's LVS stopped because the core's schematic uses nephold_sampler, whose subcircuit is in its own file. The configurations list the sampler as a cell with no layout.
+- The n-tap ring first sat inside the p-well (nsdm.1), the tap-ring corners had overlapping contacts (licon.1, licon.3), poly contacts were 0.19 µm from p-diffusion (licon.9 with psdm.5a), the resistor's implant was 0.315 µm from the row's tap implant (psdm.1), and first metal fell short at strip ends (met1.5, licon.7). Each was moved in the script.
+- Magic extracts the p-well to deep n-well junction as a linear 8.4 fF from each well to vdd, which the pw2dn diode counts again, and it counts the top plate's fourth metal over each MIM as extra capacitance (52 fF on each hold node). Both err toward more feedthrough and more load.
 
 ## Logic build
 
@@ -30,4 +44,6 @@ Each entry is a failure met while building the first circuit, with its cause and
 - Saving every node of the 96-clock record wrote a raw file of about 1 GB. The deck writes on the 10 ps output grid and the post script removes the raw file once it has read it.
 - The first SFDR measurement counted the Nyquist bin at twice its amplitude. The spectrum is now scaled to single-sided amplitudes, which a test checks.
 - Power read as the mean of the supply current on the output grid gave one figure per narrow spike that the grid happened to catch. The sfdr deck mirrors the supply current into 1 nF and the post script takes the charge drawn over the record. The integrator first sat in the shared harness, where the feedthrough deck's own `op` found its node with no DC path and gave a singular matrix. Only the sfdr deck includes it now, with a `.ic` that holds the node during the transient's operating point.
+- The operating points of the noise and feedthrough decks restarted the cosimulated logic at code 0 with done low, while their transients sat at the reset code 32. The whole DAC went to outn, one follower ran at 145 µA against 590 µA on the other, and the two sinks read 163 and 94 µV at ss_hot. The decks now tie the first buffer of each trim bit and of done to its transient level for the operating point and check both outputs within 5 mV, which gives 212.6 µV at ss_hot on the schematic.
+- A deck copied out of signoff and run with plain ngspice read 276.7 µV where signoff read 264.3 µV, because signoff's runs take the kit's spinit (`ngbehavior=hsa`). Copy `$PDK_ROOT/sky130A/libs.tech/ngspice/spinit` beside such a deck as `.spiceinit`.
 - In track the switch wells float at about 0.16 V on their resistors, while the operating point left them at ground. The noise deck lifts them with noiseless current sources and checks them against the transient, and the feedthrough deck checks that they are grounded in hold.
