@@ -42,23 +42,23 @@ signoff: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # main job: SFDR and power at the typical corner
-sfdr-tt: cosim wells
+sfdr-tt: cosim wells layout
 	signoff sim signoff/nephold.toml sfdr --corner tt
 
 # one tt run at ten times tighter solver settings, recorded in runs/
-convergence: cosim wells
+convergence: cosim wells layout
 	bash scripts/convergence.sh
 
 # CPU per clock of the sfdr and offset decks at tt, recorded in runs/
-cpu: cosim wells
+cpu: cosim wells layout
 	bash scripts/cpu_per_clock.sh
 
 # feedthrough and noise must be voided without their keepers, recorded in runs/
-keeper-check: cosim wells
+keeper-check: cosim wells layout
 	bash scripts/keeper_check.sh
 
 # each block's shortest bench at the crossings of the ranges, recorded in runs/
-crossings: cosim wells
+crossings: cosim wells layout
 	$(PYTHON) scripts/crossings.py
 
 clean:

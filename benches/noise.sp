@@ -43,21 +43,27 @@ alter ikeepwelln dc = $lift_welln
 
 .include $ROOT/benches/codehold.inc
 
-* operating point, with one correction of the keepers for junction leakage
+* operating point, with the keepers corrected for junction leakage
+* The boosted gates leak through junctions that grow steeply with voltage at ff and 85 C,
+* where one correction left the gates 36 mV off, so the correction is repeated.
+set keep_gatep = $tran_gatep
+set keep_gaten = $tran_gaten
 op
-let lift_wellp = $lift_wellp*$tran_wellp/v(xdut.wellp)
-let lift_welln = $lift_welln*$tran_welln/v(xdut.welln)
-set lift_wellp = $&lift_wellp
-set lift_welln = $&lift_welln
-alter ikeepwellp dc = $lift_wellp
-alter ikeepwelln dc = $lift_welln
-let keep_gatep = 2*$tran_gatep - v(xdut.xcore.xsamplerp_gate)
-let keep_gaten = 2*$tran_gaten - v(xdut.xcore.xsamplern_gate)
-set keep_gatep = $&keep_gatep
-set keep_gaten = $&keep_gaten
-alter vkeepgatep dc = $keep_gatep
-alter vkeepgaten dc = $keep_gaten
-op
+repeat 4
+  let lift_wellp = $lift_wellp*$tran_wellp/v(xdut.wellp)
+  let lift_welln = $lift_welln*$tran_welln/v(xdut.welln)
+  set lift_wellp = $&lift_wellp
+  set lift_welln = $&lift_welln
+  alter ikeepwellp dc = $lift_wellp
+  alter ikeepwelln dc = $lift_welln
+  let keep_gatep = $keep_gatep + $tran_gatep - v(xdut.xcore.xsamplerp_gate)
+  let keep_gaten = $keep_gaten + $tran_gaten - v(xdut.xcore.xsamplern_gate)
+  set keep_gatep = $&keep_gatep
+  set keep_gaten = $&keep_gaten
+  alter vkeepgatep dc = $keep_gatep
+  alter vkeepgaten dc = $keep_gaten
+  op
+end
 
 * operating point against the transient
 let error_gate = max(abs(v(xdut.xcore.xsamplerp_gate) - $tran_gatep), abs(v(xdut.xcore.xsamplern_gate) - $tran_gaten))

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and a second set of cases came from a later reading of the plan. The rows L1 to L8 come from the review of the first landing, which reran it on a scratch copy. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A run marked *run* was made on the schematic at the corner named; *not yet run* means the covering part is not built, and it is then listed in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, and a second set of cases came from a later reading of the plan. The rows L1 to L8 come from the review of the first landing, which reran it on a scratch copy. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A run marked *run* was made on the schematic, or on the extracted core where the row says so, at the corner named; *not yet run* means the covering part is not built, and it is then listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +60,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - C2
      - idle_strobes and stress_v were printed with no limit, so a strobe gate that ignores cmp_en, or an overstressed bootstrap device, would pass.
      - moderate
-     - Project rows idle_strobes (at most 0, every corner) and device_stress (at most 1.95 V at ff_cold) in the sign-off configuration.
+     - Project rows idle_strobes (at most 0, every corner) and device_stress (at most 1.95 V, every corner since L2) in the sign-off configuration.
      - rows idle_strobes and device_stress
    * - L1
      - The kit's pw2dn and ps2dn cards divide an rs of 900e-12 by the area in um2, which leaves picohms in series with an internal node of about 4e11 S. The well diodes then carry false microamps, the switch well has no operating point through its 150 kΩ resistor, and the whole-circuit transient stops or gives held samples that move 6 to 9 mV rms with the time step.
@@ -70,13 +70,13 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - L2
      - Device stress misses 1.95 V at every corner: the comparator's stacked set-reset pull-downs, the clock block's stacked strobe and body-phase gates, and the sampler's gate cascode.
      - serious
-     - Not yet fixed. The circuits are to be mended, never the rule.
-     - row device_stress (run, unmet, listed)
+     - Each middle node of the stacked set-reset, NAND and NOR gates has a small tie device gated by the same input as the device at the rail, the set-reset latch is slower and its outputs carry about 8 fF of gate, the second delay inverter is doubled, and the sampler's gate cascode is a low-threshold device of the same size. The row now holds at every corner but ff_cold, where 60 to 130 mV of edge overshoot on fast logic nodes at 1.89 V is left (185 terminal pairs above 1.95 V, worst 2.020 V at the kit inverters behind the logic's 20 ps bridges). That needs slower edges through the clock block and is listed.
+     - row device_stress at every corner (run on the extracted core: 1.923, 1.857, 1.846 and 2.020 V at tt, ss_cold, ss_hot and ff_cold; unmet at ff_cold, listed)
    * - L3
      - Sink headroom (0.207 V at ss_cold) and noise (264 µV at ss_hot) have thin margins before the core's parasitics.
      - moderate
-     - Not yet fixed. At least 25 mV of headroom and 1 dB of noise are to be won on the schematic.
-     - rows sink_headroom and noise (run on the schematic)
+     - The noise asymmetry came from the deck. Its operating point restarted the cosimulated logic at code 0 with done low, so the whole DAC went to outn. The noise and feedthrough decks now tie the code and done to their transient levels for the operating point and check both outputs within 5 mV. The sinks then read 113.5 and 113.1 µV at ss_hot, and noise is 212.4 µV, 2.4 dB under the review's figure. Headroom was not won: three follower and sink sizings reached 0.237 to 0.241 V at ss_cold but each lost SFDR (0.9 dB at tt, or 12 dB at ss_hot), so the follower is unchanged and the margin is listed.
+     - rows sink_headroom and noise on the extracted core (run: 0.2074 V at ss_cold, 212.4 µV at ss_hot)
    * - L4
      - Power is the mean of the supply current resampled on a fixed grid, so narrow solver spikes can decide it.
      - moderate
@@ -85,8 +85,8 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - L5
      - The bias node settles with a time constant of about 12 ns and is about 12 mV from its final value at the reset release, and it carries the sinks' drain coupling.
      - moderate
-     - Not yet fixed. A start-up bench of the bias is to set the release of reset in every bench.
-     - a start-up bench (not yet run)
+     - The DAC reference runs at 117 µA into sixteen units, because pbias starts at vdd from a dead supply and the 29 µA reference took 200 ns to pull it down. The startup bench ramps the supply and ibias from zero and prints when nbias and pbias stay within 0.5 %, and every bench releases reset at 125 ns, mid-track of clock 31. With the sampled 121 MHz record on the hold nodes, the real bias and ideal bias sources gave outputs within 12 µV differential at ss_cold (SFDR 72.19 against 72.40 dB in that scratch deck), so nbias has no bypass.
+     - startup bench and row startup_settle (run: 97.5, 102.9, 103.6 and 92.9 ns at tt, ss_cold, ss_hot and ff_cold); offset rows with reset released at 125 ns (run)
    * - L6
      - The operating-point checks of R1 do not cover the switch wells.
      - moderate
@@ -95,8 +95,8 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - L7
      - BSIM4 has no drain-to-source fringe, so the schematic's feedthrough omits the path that the layout adds (about 3 fF, near -50 dB).
      - moderate
-     - Not yet fixed. The switch's drain and source metal are to be kept apart, and feedthrough judged on the extracted core.
-     - rows feedthrough and core_feedthrough on the extracted core (not yet run)
+     - The switch's source and drain strips are 0.63 µm wide with a grounded li and first-metal strip over every gate, the input enters from the top and the hold leaves from the bottom. Magic extracts 0.106 fF from inp to holdp. The extracted figure is more than 6 dB inside the limit, so no cancelling copy of the switch is drawn.
+     - rows feedthrough and core_feedthrough on the extracted core (run: feedthrough −79.9 dB at worst, ss_hot)
    * - L8
      - The convergence record of R6 was never run, because no run completed.
      - minor

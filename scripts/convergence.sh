@@ -10,7 +10,7 @@ copy="$work/nephold"
 echo "convergence: copying the project to $copy"
 rsync -a --exclude build --exclude scratch --exclude .git "$root/" "$copy/"
 mkdir -p "$copy/build"
-cp -r "$root/build/cosim" "$root/build/wells" "$copy/build/"
+cp -r "$root/build/cosim" "$root/build/wells" "$root/build/gds" "$copy/build/"
 sed -i 's/reltol=1e-4 vntol=1e-7 abstol=1e-12 chgtol=1e-14/reltol=1e-5 vntol=1e-8 abstol=1e-13 chgtol=1e-15/' "$copy/benches/supply.inc"
 sed -i 's/^tran 10p \([0-9.]*n\) 0 10p/tran 10p \1 0 1p/' "$copy/benches/sfdr.sp" "$copy/benches/offset.sp"
 grep -q "reltol=1e-5" "$copy/benches/supply.inc" || { echo "convergence: options not tightened"; exit 1; }

@@ -12,7 +12,7 @@ check() {
   local copy="$work/$case-$bench"
   rsync -a --exclude build --exclude scratch --exclude .git "$root/" "$copy/"
   mkdir -p "$copy/build"
-  cp -r "$root/build/cosim" "$root/build/wells" "$copy/build/"
+  cp -r "$root/build/cosim" "$root/build/wells" "$root/build/gds" "$copy/build/"
   if ! (cd "$copy" && patch -s -p1 < "tests/cases/$case.patch"); then
     echo "$case, $bench: NOT voided: the patch failed"
     return

@@ -33,30 +33,46 @@ python3 -m pytest -q tests
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads, in one `signoff run signoff/nephold.toml` on 2026-12-24 (signoff 1.6c, ngspice 45), unless the row names another run. The core is not drawn yet, so the rows that the specification sets on the extracted core (sfdr, feedthrough, noise) are judged on the schematic until it is. `signoff/pending` lists every row still unmet or not built.
+Every figure below comes from one `signoff run signoff/nephold.toml` on 2026-12-24 (signoff 1.6c, ngspice 45), with nephold_core drawn and extracted by Magic and every other block simulated from its schematic, unless the row names another run. signoff's own table calls such a run "on the schematic", because only the core is extracted. `signoff/pending` lists every row still unmet or not built.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
-| sfdr_typical | ≥ 58 dB | 72.9 dB | tt | met |
-| sfdr | ≥ 58 dB | 72.9 (tt), 69.0 (ss_cold), 72.7 (ss_hot), 78.1 (ff_cold) dB | all | met on the schematic |
-| power | ≤ 6 mW | 2.74 mW | tt | met |
+| sfdr_typical | ≥ 58 dB | 73.6 dB | tt | met |
+| sfdr | ≥ 58 dB | 73.6 (tt), 73.0 (ss_cold), 75.2 (ss_hot), 78.3 (ff_cold) dB | all | met |
+| power | ≤ 6 mW | 3.02 mW | tt | met |
 | sink_headroom | ≥ 0.2 V | 0.207 V | ss_cold | met |
-| feedthrough | ≤ −50 dB | −95.6 (tt), −94.2 (ss_cold), −92.0 (ss_hot), −99.1 (ff_cold) dB | all | met on the schematic |
-| feedthrough_body_open | printed | −62.8 (tt), −62.4 (ss_cold), −62.4 (ss_hot), −63.9 (ff_cold) dB | all | printed |
-| noise (.noise estimate in track) | ≤ 280 µV | 264 µV | ss_hot | met on the schematic |
+| feedthrough | ≤ −50 dB | −80.7 (tt), −80.8 (ss_cold), −79.9 (ss_hot), −80.7 (ff_cold) dB | all | met |
+| feedthrough_body_open | printed | −55.9 (tt), −55.5 (ss_cold), −55.3 (ss_hot), −57.1 (ff_cold) dB | all | printed |
+| noise (.noise estimate in track) | ≤ 280 µV | 212 µV | ss_hot | met |
 | offset_typical | ≤ 3 mV | worst 1.1 mV over 20 seeds | tt | met |
 | offset_corners | ≤ 3 mV | worst 1.1 mV over 15 seeds | ss_cold, ss_hot, ff_cold | met |
-| offset_before_typical, offset_before_corners | printed | −7 to 7 mV over the 35 seeds | all | printed |
+| offset_before_typical, offset_before_corners | printed | −5 to 7 mV over the 35 seeds | all | printed |
 | calibration_typical, calibration_corners | ≤ 64 clocks | 8 clocks in every seed | all | met |
-| trim_range | ≥ 45 mV | 58.7 (tt), 51.1 (ss_cold), 69.9 (ss_hot), 54.4 (ff_cold) mV | all | met |
-| trim_step (project row) | ≤ 2.2 mV | 1.66 (tt), 1.48 (ss_cold), 1.99 (ss_hot), 1.53 (ff_cold) mV | all | met |
+| trim_range | ≥ 45 mV | 58.7 (tt), 51.3 (ss_cold), 70.1 (ss_hot), 54.2 (ff_cold) mV | all | met |
+| trim_step (project row) | ≤ 2.2 mV | 1.66 (tt), 1.49 (ss_cold), 2.00 (ss_hot), 1.52 (ff_cold) mV | all | met |
+| startup_settle (project row) | ≤ 125 ns | 97.5 (tt), 102.9 (ss_cold), 103.6 (ss_hot), 92.9 (ff_cold) ns | all | met |
 | idle_strobes (project row) | 0 | 0 | all | met |
-| device_stress (project row) | ≤ 1.95 V | 2.14 V | ff_cold | unmet, listed |
+| device_stress (project row) | ≤ 1.95 V | 1.92 (tt), 1.86 (ss_cold), 1.85 (ss_hot), 2.02 (ff_cold) V | all | unmet at ff_cold, listed |
 | model, logic and flow rows | | not built | | listed |
 
-The whole-circuit decks use reltol 1e-4, vntol 1e-7, chgtol 1e-14, gear and a 10 ps maximum step. `make convergence` reran the sfdr and offset decks at tt with every setting ten times tighter (reltol 1e-5, vntol 1e-8, abstol 1e-13, chgtol 1e-15, 1 ps), and SFDR moved by 0.05 dB while the offset after trim stayed on the same 0.2 mV ramp step (`runs/convergence.txt`).
+The drawn core is signed off alone by `signoff run signoff/nephold_core.toml`, which gave SIGNOFF PASS on 2026-12-24, its two planted faults caught: no DRC error in Magic or in the kit's KLayout deck, an LVS match, and core_feedthrough of −80.6 (tt), −80.8 (ss_cold), −79.8 (ss_hot) and −80.7 (ff_cold) dB on the extracted core, against −50 dB. Its area is 3608 µm² (49.0 × 73.6 µm). The layout is drawn by `layout/nephold_core.py`, and `make layout-picture` draws the picture below.
 
-A whole-circuit run costs 0.97 s of CPU a clock for the sfdr deck and 1.09 s for the offset deck at tt, each rerun alone on an idle machine by `make cpu` (`runs/cpu_per_clock.txt`), against a budget of 1.5 s. In `signoff sim` of the offset bench at tt, with its 21 runs sharing the 8 cores, a run took 1.33 s a clock on average. The whole `signoff run` took 13 min 48 s on 8 cores.
+![nephold_core layout](doc/nephold_core_layout.png)
+
+The whole-circuit decks use reltol 1e-4, vntol 1e-7, chgtol 1e-14, gear and a 10 ps maximum step. `make convergence` reran the sfdr and offset decks at tt with every setting ten times tighter (reltol 1e-5, vntol 1e-8, abstol 1e-13, chgtol 1e-15, 1 ps), and SFDR moved by 0.05 dB while the offset after trim stayed on the same 0.2 mV ramp step (`runs/convergence.txt`, made with the schematic core before it was drawn).
+
+CPU_FIGURES
+
+Longer runs are make targets, each recorded in runs/ with its failures:
+
+| Target | Record | What it runs |
+|---|---|---|
+| `make convergence` | runs/convergence.txt | sfdr and offset at tt with ten times tighter solver settings |
+| `make cpu` | runs/cpu_per_clock.txt | CPU per clock of the sfdr and offset decks at tt |
+| `make keeper-check` | runs/keeper_check.txt | the feedthrough and noise decks without their keepers, which must be voided |
+| `make crossings` | runs/crossings.txt | sfdr, feedthrough, noise and trim at ff 85 °C 1.71 V, at ss 0 °C and ss 85 °C with res and cap low, and at ff 0 °C 1.89 V with res and cap high |
+
+CROSSINGS
 
 The kit's pw2dn and ps2dn cards cannot be used as they are in ngspice, because they scale their series resistance by 1e-12 and ngspice then divides it by the area in um2 as well, which leaves picohms in series with the junction. The wells use cards that `make wells` derives from the kit's file with rs alone scaled, so the kit's text is not copied into this repository. `signoff/pending` keeps this as a row whose reason starts with 'tool:'.
 
@@ -73,6 +89,8 @@ The kit's pw2dn and ps2dn cards cannot be used as they are in ngspice, because t
 | done | out | digital | calibration finished |
 | vdd, vss | supply | 1.71 to 1.89 V | one supply |
 
+After the supply and ibias come up, rst_n must stay low for at least 125 ns, so that nbias and pbias have settled within 0.5 % before the search starts (startup bench, 103.6 ns at ss_hot). Every bench releases reset at 125 ns.
+
 The block does not short its inputs during calibration. You must hold vinp and vinn equal, at 1.0 V, from before rst_n is released until done rises. Live data at the inputs during the search sets an arbitrary trim code.
 
 ## Operation
@@ -84,12 +102,13 @@ The clock tracks while high and holds while low, so the falling edge is the samp
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block; nephold_top, nephold_core and nephold_cal_io are included by the benches |
+| layout/ | the gdstk script that draws nephold_core |
 | rtl/ | calibration logic and its d_cosim wrapper |
 | benches/ | ngspice decks and their Python measurements |
-| scripts/ | gm/ID sweep, d_cosim build, derived well-diode cards, convergence, CPU and keeper checks |
+| scripts/ | gm/ID sweep, d_cosim build, derived well-diode cards, layout picture, convergence, CPU, keeper and crossing runs |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | runs/ | records of runs made outside CI |
-| doc/ | design review table and design notes |
-| tests/ | pytest tests of the measurements, and test cases |
+| doc/ | design review table, design notes and the layout picture |
+| tests/ | pytest tests of the measurements, test cases, and the planted faults that signoff applies |
 
-Sizes come from the gm/ID tables that `make gmid` writes to build/gmid at each locked corner. Estimated wire loads are capacitors whose names start with `Cwire_`, to be dropped when a block is drawn.
+Sizes come from the gm/ID tables that `make gmid` writes to build/gmid at each locked corner. Estimated wire loads are capacitors whose names start with `Cwire_`. The drawn core has none, because its wiring comes from extraction.
