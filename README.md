@@ -50,6 +50,7 @@ Every figure below comes from one `signoff run signoff/nephold.toml` on 2026-12-
 | calibration_typical, calibration_corners | ≤ 64 clocks | 8 clocks in every seed | all | met |
 | trim_range | ≥ 45 mV | 58.7 (tt), 51.3 (ss_cold), 70.1 (ss_hot), 54.2 (ff_cold) mV | all | met |
 | trim_step (project row) | ≤ 2.2 mV | 1.66 (tt), 1.49 (ss_cold), 2.00 (ss_hot), 1.52 (ff_cold) mV | all | met |
+| noise_fast_hot_low_supply (project row) | ≤ 280 µV | 229.7 µV (`signoff sim` of noise) | ff, 85 °C, 1.71 V | met |
 | startup_settle (project row) | ≤ 125 ns | 97.5 (tt), 102.9 (ss_cold), 103.6 (ss_hot), 92.9 (ff_cold) ns | all | met |
 | idle_strobes (project row) | 0 | 0 | all | met |
 | device_stress (project row) | ≤ 1.95 V | 1.92 (tt), 1.86 (ss_cold), 1.85 (ss_hot), 2.02 (ff_cold) V | all | unmet at ff_cold, listed |
@@ -61,7 +62,7 @@ The drawn core is signed off alone by `signoff run signoff/nephold_core.toml`, w
 
 The whole-circuit decks use reltol 1e-4, vntol 1e-7, chgtol 1e-14, gear and a 10 ps maximum step. `make convergence` reran the sfdr and offset decks at tt with every setting ten times tighter (reltol 1e-5, vntol 1e-8, abstol 1e-13, chgtol 1e-15, 1 ps), and SFDR moved by 0.05 dB while the offset after trim stayed on the same 0.2 mV ramp step (`runs/convergence.txt`, made with the schematic core before it was drawn).
 
-CPU_FIGURES
+A whole-circuit run with the extracted core costs 1.15 s of CPU a clock for the sfdr deck and 1.19 s for the offset deck at tt, each rerun alone by `make cpu` (`runs/cpu_per_clock.txt`), against a budget of 1.5 s. The whole `signoff run signoff/nephold.toml` took 17 min 17 s on 8 cores.
 
 Longer runs are make targets, each recorded in runs/ with its failures:
 
@@ -72,7 +73,7 @@ Longer runs are make targets, each recorded in runs/ with its failures:
 | `make keeper-check` | runs/keeper_check.txt | the feedthrough and noise decks without their keepers, which must be voided |
 | `make crossings` | runs/crossings.txt | sfdr, feedthrough, noise and trim at ff 85 °C 1.71 V, at ss 0 °C and ss 85 °C with res and cap low, and at ff 0 °C 1.89 V with res and cap high |
 
-CROSSINGS
+At the crossings (`make crossings` on 2026-12-24, extracted core) every row held except device_stress at ff 0 °C with res and cap high (2.018 V, the same edge overshoot as at ff_cold). SFDR was at least 69.2 dB, sink headroom at least 0.204 V and noise at most 229.7 µV. The first crossing run voided the noise deck at ff 85 °C 1.71 V, where a single keeper correction left the boosted gates 36 mV from the transient. The deck now repeats the correction, and that crossing is kept as the row noise_fast_hot_low_supply (229.7 µV in `signoff sim` of the noise bench).
 
 The kit's pw2dn and ps2dn cards cannot be used as they are in ngspice, because they scale their series resistance by 1e-12 and ngspice then divides it by the area in um2 as well, which leaves picohms in series with the junction. The wells use cards that `make wells` derives from the kit's file with rs alone scaled, so the kit's text is not copied into this repository. `signoff/pending` keeps this as a row whose reason starts with 'tool:'.
 

@@ -46,4 +46,5 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Power read as the mean of the supply current on the output grid gave one figure per narrow spike that the grid happened to catch. The sfdr deck mirrors the supply current into 1 nF and the post script takes the charge drawn over the record. The integrator first sat in the shared harness, where the feedthrough deck's own `op` found its node with no DC path and gave a singular matrix. Only the sfdr deck includes it now, with a `.ic` that holds the node during the transient's operating point.
 - The operating points of the noise and feedthrough decks restarted the cosimulated logic at code 0 with done low, while their transients sat at the reset code 32. The whole DAC went to outn, one follower ran at 145 µA against 590 µA on the other, and the two sinks read 163 and 94 µV at ss_hot. The decks now tie the first buffer of each trim bit and of done to its transient level for the operating point and check both outputs within 5 mV, which gives 212.6 µV at ss_hot on the schematic.
 - A deck copied out of signoff and run with plain ngspice read 276.7 µV where signoff read 264.3 µV, because signoff's runs take the kit's spinit (`ngbehavior=hsa`). Copy `$PDK_ROOT/sky130A/libs.tech/ngspice/spinit` beside such a deck as `.spiceinit`.
+- At ff, 85 °C and 1.71 V (a crossing of the ranges) the noise deck was voided, because one keeper correction left the boosted gates 36 mV from the transient. Junction leakage from the boosted node grows steeply with voltage when hot, so a single linear step falls short. The deck repeats the correction four times (1.0 mV left), and the case is a row of its own.
 - In track the switch wells float at about 0.16 V on their resistors, while the operating point left them at ground. The noise deck lifts them with noiseless current sources and checks them against the transient, and the feedthrough deck checks that they are grounded in hold.
