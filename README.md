@@ -50,7 +50,7 @@ Every figure below comes from one `signoff run signoff/nephold.toml` on 2026-12-
 | calibration_typical, calibration_corners | ≤ 64 clocks | 8 clocks in every seed | all | met |
 | trim_range | ≥ 45 mV | 58.7 (tt), 51.3 (ss_cold), 70.1 (ss_hot), 54.2 (ff_cold) mV | all | met |
 | trim_step (project row) | ≤ 2.2 mV | 1.66 (tt), 1.49 (ss_cold), 2.00 (ss_hot), 1.52 (ff_cold) mV | all | met |
-| noise_fast_hot_low_supply (project row) | ≤ 280 µV | 229.7 µV (`signoff sim` of noise) | ff, 85 °C, 1.71 V | met |
+| noise_fast_hot_low_supply (project row) | ≤ 280 µV | 229.7 µV (CI's run) | ff, 85 °C, 1.71 V | met |
 | startup_settle (project row) | ≤ 125 ns | 97.5 (tt), 102.9 (ss_cold), 103.6 (ss_hot), 92.9 (ff_cold) ns | all | met |
 | idle_strobes (project row) | 0 | 0 | all | met |
 | device_stress (project row) | ≤ 1.95 V | 1.92 (tt), 1.86 (ss_cold), 1.85 (ss_hot), 2.02 (ff_cold) V | all | unmet at ff_cold, listed |
@@ -62,7 +62,7 @@ The drawn core is signed off alone by `signoff run signoff/nephold_core.toml`, w
 
 The whole-circuit decks use reltol 1e-4, vntol 1e-7, chgtol 1e-14, gear and a 10 ps maximum step. `make convergence` reran the sfdr and offset decks at tt with every setting ten times tighter (reltol 1e-5, vntol 1e-8, abstol 1e-13, chgtol 1e-15, 1 ps), and SFDR moved by 0.05 dB while the offset after trim stayed on the same 0.2 mV ramp step (`runs/convergence.txt`, made with the schematic core before it was drawn).
 
-A whole-circuit run with the extracted core costs 1.15 s of CPU a clock for the sfdr deck and 1.19 s for the offset deck at tt, each rerun alone by `make cpu` (`runs/cpu_per_clock.txt`), against a budget of 1.5 s. The whole `signoff run signoff/nephold.toml` took 17 min 17 s on 8 cores.
+A whole-circuit run with the extracted core costs 1.15 s of CPU a clock for the sfdr deck and 1.19 s for the offset deck at tt, each rerun alone by `make cpu` (`runs/cpu_per_clock.txt`), against a budget of 1.5 s. The whole `signoff run signoff/nephold.toml` took 17 min 17 s on 8 cores. `bash .ci/run` on a clean clone, which repeated every figure above and added the row noise_fast_hot_low_supply, took 897 s on 8 cores.
 
 Longer runs are make targets, each recorded in runs/ with its failures:
 
