@@ -99,7 +99,7 @@ class Drawing:
 
 
 def contact_column(d, x, y0, y1):
-    # licon, li and mcon column down a diffusion strip, returns the li extent
+    # licon, li and mcon column down a diffusion strip
     count = max(1, int((y1 - y0 - 0.17) / 0.34 + 1e-6) + 1)
     start = snap((y0 + y1 - (count * 0.34 - 0.17)) / 2)
     for i in range(count):
@@ -107,7 +107,6 @@ def contact_column(d, x, y0, y1):
     li_bottom, li_top = start - 0.08, start + count * 0.34 - 0.17 + 0.08
     d.rect("li", x - 0.085, li_bottom, x + 0.085, li_top)
     d.cuts("mcon", x - 0.085, li_bottom, x + 0.085, li_top, 0.17, 0.19)
-    return li_bottom, li_top
 
 
 def mos(d, x, y, w, l, nf, channel, sd=SD, shields=False):
@@ -145,7 +144,7 @@ def mos(d, x, y, w, l, nf, channel, sd=SD, shields=False):
             d.cuts("mcon", centre - 0.085, y, centre + 0.085, y + finger, 0.17, 0.19)
             d.rect("met1", centre - 0.13, y - 0.06, centre + 0.13, y + finger + 0.06)
             d.via("via1", centre, y + finger / 2)
-    return dict(strips=strips, top=y + finger, gate=(x - 0.385, y - 0.325), right=x + width, bottom=y)
+    return dict(strips=strips, top=y + finger, gate=(x - 0.385, y - 0.325), right=x + width)
 
 
 def tap_ring(d, x0, y0, x1, y1, kind, width=0.29):
