@@ -58,6 +58,20 @@ def sfdr_db(samples, fundamental_bin):
     return 20 * np.log10(carrier / max(spurs.max(), 1e-30))
 
 
+def sndr_db(samples, fundamental_bin):
+    """SNDR of a coherent record, fundamental power against every other bin but DC."""
+    samples = np.asarray(samples, dtype=float)
+    count = len(samples)
+    if count < 8 or not 0 < fundamental_bin < count // 2:
+        raise MeasureError("record too short or fundamental bin out of range")
+    power = amplitudes(samples) ** 2
+    carrier = power[fundamental_bin]
+    rest = power[1:].sum() - carrier
+    if carrier <= 0 or carrier < power[1:].max():
+        raise MeasureError("the fundamental is not the largest tone")
+    return 10 * np.log10(carrier / max(rest, 1e-60))
+
+
 def largest_spur(samples, fundamental_bin):
     """Bin and level in dBc of the largest spur of a coherent record."""
     spectrum = amplitudes(samples)

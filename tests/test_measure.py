@@ -179,3 +179,30 @@ def test_read_raw_fails_on_a_missing_or_cut_file(tmp_path):
     cut.write_text(cut.read_text().rsplit("\n", 3)[0])
     with pytest.raises(measure.MeasureError):
         stress.read_raw(cut)
+
+
+def test_sndr_reads_a_known_harmonic_and_adds_powers():
+    print("sndr of a tone with one spur 50 dB down, then two spurs 60 dB down")
+    assert measure.sndr_db(coherent_tone(50.0), 31) == pytest.approx(50.0, abs=0.01)
+    index = np.arange(64)
+    tone = np.sin(2 * np.pi * 31 * index / 64)
+    spurs = 10 ** (-60 / 20) * (np.sin(2 * np.pi * 29 * index / 64) + np.cos(2 * np.pi * 5 * index / 64))
+    assert measure.sndr_db(tone + spurs, 31) == pytest.approx(60 - 10 * np.log10(2), abs=0.01)
+
+
+def test_sndr_of_white_noise_ignores_dc():
+    print("sndr of a tone in white noise 60 dB down, with a DC offset")
+    rng = np.random.default_rng(7)
+    index = np.arange(8192)
+    tone = 0.3 + np.sin(2 * np.pi * 3967 * index / 8192)
+    noise = rng.normal(scale=np.sqrt(0.5) * 1e-3, size=8192)
+    assert measure.sndr_db(tone + noise, 3967) == pytest.approx(60.0, abs=0.2)
+
+
+def test_sndr_rejects_a_record_without_the_tone():
+    print("noise with no tone, and a bin out of range, must fail")
+    rng = np.random.default_rng(3)
+    with pytest.raises(measure.MeasureError):
+        measure.sndr_db(rng.normal(size=64) + 0.01 * np.sin(2 * np.pi * 31 * np.arange(64) / 64), 31)
+    with pytest.raises(measure.MeasureError):
+        measure.sndr_db(coherent_tone(50.0), 40)
