@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim gmid wells layout layout-picture test signoff sfdr-tt convergence cpu keeper-check crossings clean
+.PHONY: all cosim gmid wells layout layout-picture test signoff sfdr-tt convergence cpu keeper-check crossings flow clean
 
 all: cosim gmid wells layout
 
@@ -60,6 +60,10 @@ keeper-check: cosim wells layout
 # each block's shortest bench at the crossings of the ranges, recorded in runs/
 crossings: cosim wells layout
 	$(PYTHON) scripts/crossings.py
+
+# calibration logic through the stock OpenROAD flow, in build/flow
+flow:
+	bash scripts/flow.sh
 
 clean:
 	rm -rf build
