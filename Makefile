@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim gmid wells layout layout-picture test signoff sfdr-tt convergence cpu keeper-check crossings clean
+.PHONY: all cosim gmid wells layout layout-picture test logic signoff sfdr-tt convergence cpu keeper-check crossings clean
 
 all: cosim gmid wells layout
 
@@ -37,6 +37,10 @@ build/gmid/nfet_01v8_tt.csv: scripts/gmid.py
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# calibration logic bench and reset test in Icarus
+logic:
+	$(PYTHON) benches/logic.py
 
 signoff: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
