@@ -48,3 +48,13 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - A deck copied out of signoff and run with plain ngspice read 276.7 µV where signoff read 264.3 µV, because signoff's runs take the kit's spinit (`ngbehavior=hsa`). Copy `$PDK_ROOT/sky130A/libs.tech/ngspice/spinit` beside such a deck as `.spiceinit`.
 - At ff, 85 °C and 1.71 V (a crossing of the ranges) the noise deck was voided, because one keeper correction left the boosted gates 36 mV from the transient. Junction leakage from the boosted node grows steeply with voltage when hot, so a single linear step falls short. The deck repeats the correction four times (1.0 mV left), and the case is a row of its own.
 - In track the switch wells float at about 0.16 V on their resistors, while the operating point left them at ground. The noise deck lifts them with noiseless current sources and checks them against the transient, and the feedthrough deck checks that they are grounded in hold.
+
+## Model, logic and flow
+
+- The model's first sampling block ran on the clock's falling edge while the stepping loop, at the same instant, had already written the hold value, so every sample took the previous one plus its pedestal and the record lost the sine. The stepping loop now samples itself on the first step after the clock falls.
+- A first-order hold of the source within each step makes the track update exact for a linear input, and the 64-point SFDR then moved by 0.02 dB between 2, 10 and 20 ps steps (hand runs of the record testbench with trial parameters).
+- A pedestal and a switch-opening delay fitted to the sampler driven by the record's sine left the model 3.39 dB from the transistors (77.0 against 73.6 dB at tt, `signoff sim` of the model bench), worse than the DC pedestal's 1.75 dB, so it was not kept. The whole circuit's hold nodes read 80.9 dB, the sampler alone 84 to 87 dB and the sampler with the trim DAC and idle comparator attached 82.2 dB, so the output stage's loading adds hold-node distortion that neither fit takes in.
+- The flow's default port buffers put slow delay buffers on every output and left -0.24 ns of setup slack on cmp_en at the slow corner. The ports are unbuffered, because each output already drives a kit inverter pair.
+- The second stage of the release synchroniser showed a falling launch on a clock edge, which cannot happen because it copies a stage whose data is tied high. The SDC removes that edge with a written reason (setup slack -0.068 ns without it, 0.0717 ns with it).
+- A reset driven low by an initialised declaration has no falling edge, so the stopped-clock cases of the reset test stayed unknown until the clock started. The testbench drives rst_n low with a nonblocking write at time 0.
+- The self-checking testbench took 2 min 5 s at the model's 2 ps step. It steps at 20 ps, which is exact for its constant sources, and takes 13 s.
