@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim gmid wells layout layout-picture test signoff sfdr-tt convergence cpu keeper-check crossings flow logic clean
+.PHONY: all cosim gmid wells layout layout-picture test signoff sfdr-tt convergence cpu keeper-check crossings flow logic model-params clean
 
 all: cosim gmid wells layout
 
@@ -37,6 +37,12 @@ build/gmid/nfet_01v8_tt.csv: scripts/gmid.py
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# the model's typical parameters for the logic benches, from the model bench at tt
+model-params: cosim wells layout
+	signoff sim signoff/nephold.toml model --corner tt
+	{ echo "// Copied by make model-params from the model bench's run at tt."; \
+	  cat build/signoff/nephold.sim.model/spec/model/tt/nephold_params.svh; } > model/nephold_params.svh
 
 # calibration logic bench and reset test in Icarus
 logic:

@@ -58,3 +58,4 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - The second stage of the release synchroniser showed a falling launch on a clock edge, which cannot happen because it copies a stage whose data is tied high. The SDC removes that edge with a written reason (setup slack -0.068 ns without it, 0.0717 ns with it).
 - A reset driven low by an initialised declaration has no falling edge, so the stopped-clock cases of the reset test stayed unknown until the clock started. The testbench drives rst_n low with a nonblocking write at time 0.
 - The self-checking testbench took 2 min 5 s at the model's 2 ps step. It steps at 20 ps, which is exact for its constant sources, and takes 13 s.
+- The first committed parameter file came from a run of the model bench by hand, outside signoff, whose ngspice lacked the kit's spinit (`ngbehavior=hsa`), and its trim step read 1.787 mV where signoff's runs read 1.663 mV. The file is now the model bench's own output at tt under signoff, and `make model-params` remakes it.
