@@ -2,6 +2,8 @@
 import os
 import sys
 
+import numpy
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import stress  # noqa: E402
@@ -35,6 +37,9 @@ def main():
     differential = (measure.sample_at(time, wave["outp"], instants)
                     - measure.sample_at(time, wave["outn"], instants))
     print(f"sfdr_db = {measure.sfdr_db(differential, FUNDAMENTAL_BIN):.3f}")
+
+    # keep the held record for the datasheet's spectrum
+    numpy.savetxt(os.path.join(folder, "held_differential.txt"), differential, fmt="%.9e")
     spur_bin, spur_db = measure.largest_spur(differential, FUNDAMENTAL_BIN)
     print(f"largest spur in bin {spur_bin} at {spur_db:.1f} dBc")
 

@@ -56,14 +56,19 @@ let gain = (v(outp) - v(outn) - $low)/4e-3
 set gain = $&gain
 echo "follower_gain = $gain"
 
-* input that balances the outputs at each code
+* input that balances the outputs at every code
 alterparam vin = 0
-foreach code 0 31 32 63
+set code = 0
+while $code < 64
   alterparam code = $code
   reset
   op
   let balance = -(v(outp) - v(outn))/$gain
   set balance_$code = $&balance
+  let balance_mv = balance*1000
+  echo "transfer code $code balance $&balance_mv mV"
+  let next = $code + 1
+  set code = $&next
 end
 let up = abs($balance_63 - $balance_32)*1000
 let down = abs($balance_32 - $balance_0)*1000
