@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim gmid wells layout layout-picture test signoff sfdr-tt convergence cpu keeper-check crossings flow logic model-params clean
+.PHONY: all cosim gmid wells layout layout-picture test signoff sfdr-tt convergence cpu keeper-check crossings flow logic model-params datasheet-plots clean
 
 all: cosim gmid wells layout
 
@@ -43,6 +43,12 @@ model-params: cosim wells layout
 	signoff sim signoff/nephold.toml model --corner tt
 	{ echo "// Copied by make model-params from the model bench's run at tt."; \
 	  cat build/signoff/nephold.sim.model/spec/model/tt/nephold_params.svh; } > model/nephold_params.svh
+
+# datasheet plots and table from one whole sign-off run, committed
+RUN ?= build/signoff/nephold
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py $(RUN) doc
+	cp $(RUN)/spec/values.csv runs/datasheet_values.csv
 
 # calibration logic bench and reset test in Icarus
 logic:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and a second set of cases came from a later reading of the plan. The rows L1 to L8 come from the review of the first landing, which reran it on a scratch copy. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A run marked *run* was made on the schematic, or on the extracted core where the row says so, at the corner named; *not yet run* means the covering part is not built, and it is then listed in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, and a second set of cases came from a later reading of the plan. The rows L1 to L8 come from the review of the first landing, which reran it on a scratch copy. The rows T1 to T6 come from the review of the third landing ("Design review of the architecture plan", section Review of the third landing), and are open. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A run marked *run* was made on the schematic, or on the extracted core where the row says so, at the corner named; *not yet run* means the covering part is not built, and it is then listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - A plain successive-approximation search leaves a one-sided residual of up to one step, which with a step of 2.0 to 2.2 mV at ss_hot breaks the 3 mV offset limit.
      - serious
      - A half-unit centring cell, never searched, is steered to outn while done is low and to outp once done is high, so the residual lies within half a step. The unit is set so that the step stays under 2.2 mV at ss_hot while the reach stays over 45 mV at every corner.
-     - trim bench, rows trim_range and trim_step (run at every corner); offset rows (run at tt); the logic's self-checking bench (not yet run)
+     - trim bench, rows trim_range and trim_step (run at every corner); offset rows (run at every corner on the extracted core); the logic's self-checking bench, row logic_bench (run: 0 failures in the signoff run of 2026-12-24 that the datasheet cites)
    * - R3
      - Well diodes inside the drawn core would fail LVS and lose their nonlinear cost after extraction.
      - serious
      - A separate leaf, nephold_wells, holds every pw2dn and ps2dn diode at drawn areas and is never drawn. The core brings its well nets out as ports.
-     - LVS of the core in its analog configuration (not yet run); feedthrough_body_open printed on the schematic (run at tt)
+     - LVS of the core in its analog configuration (run: ``signoff run signoff/nephold_core.toml``, SIGNOFF PASS on 2026-12-24); feedthrough_body_open printed on the extracted core (run at every corner)
    * - R4
      - A blanket 1.95 V rule on every terminal pair fails by construction, because the switch gate sits about 2.8 V above its well in track while the inverted channel screens the oxide.
      - moderate
@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - With the comparator enabled only during calibration, the offset bisection in reset takes no decision.
      - moderate
      - cmp_en follows hold_cmp while rst_n is low and after done. offset_before is defined at the reset state (code 32, centring cell on outn).
-     - offset bench, offset_before_mv printed for every seed (run at tt); logic bench (not yet run)
+     - offset bench, offset_before_mv printed for every seed (run at every corner); logic bench, row logic_bench (run: 0 failures, the same signoff run)
    * - R6
      - At the default reltol the solver accepts about 1 mV of error on the hold nodes, against a 0.5 mV spur at 58 dB and a 0.2 mV ramp step.
      - moderate
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - Slow transistors with low MIM drop the boost below budget, and no planned run combined them.
      - moderate
      - The crossings (ff at 85 °C and 1.71 V, ss_cold and ss_hot with res and cap low, ff_cold with res and cap high) are run outside CI for each block's shortest bench.
-     - crossings (not yet run, listed)
+     - ``make crossings`` (run, recorded in ``runs/crossings.txt``: every row of its four benches met at the four crossings but device_stress, 2.018 V at ff_cold with res and cap high)
    * - R8
      - The headroom budget left out the hold pedestal, so the sink keeps about 0.23 V rather than 0.25 V.
      - minor
@@ -102,3 +102,33 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - minor
      - Run now that runs complete.
      - ``make convergence`` (run, recorded in ``runs/convergence.txt``)
+   * - T1
+     - SFDR at ss_hot rests on the followers' third harmonic cancelling the sampler's: the hold nodes read 67.0 dB, the outputs 75.2 dB at 50 µA, 64.3 dB at 45 µA and 57.2 dB at 40 µA.
+     - serious
+     - Open: make the sampled value linear on its own, hold nodes at least 66 dB at every corner and outputs at least 58 dB with ibias from 40 to 60 µA.
+     - not yet run; listed in ``signoff/pending`` (third_landing_review)
+   * - T2
+     - The trim nulls the decision offset, but the idle comparator's own offset stays in the differential output that the ADC sees: −7.54 to +4.98 mV over the 20 tt seeds.
+     - serious
+     - Open: take the comparator's own offset out of the trim, within 64 clocks.
+     - not yet run; listed (third_landing_review)
+   * - T3
+     - The trim step grows with temperature (1.49 mV at ss_cold, 2.00 mV at ss_hot), so a code found cold and read hot keeps about a third of the offset that it cancelled.
+     - moderate
+     - Open: calibrate at one temperature and read at the other; make the step flat or state the recalibration rule (the datasheet states an estimated rule).
+     - not yet run; listed (third_landing_review)
+   * - T4
+     - model_agreement holds at tt only: 5.45 dB at ss_hot and 5.89 dB at ff_cold.
+     - moderate
+     - Open: give the model the output stage's dynamics and its coupling into the hold node.
+     - not yet run; listed (third_landing_review)
+   * - T5
+     - device_stress reads 2.020 V at ff_cold from edge overshoot on fast logic nodes.
+     - moderate
+     - Open: slower, controlled edges through the clock block and the bridges' inverters.
+     - row device_stress (run, unmet at ff_cold, listed)
+   * - T6
+     - Each bit is decided once on a noiseless transient; one wrong late decision leaves 1.5 steps, 3.0 mV at ss_hot.
+     - moderate
+     - Open: estimate the comparator's noise and run the offset bench with seeded noise at the decision.
+     - not yet run; listed (third_landing_review)

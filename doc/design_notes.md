@@ -59,3 +59,8 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - A reset driven low by an initialised declaration has no falling edge, so the stopped-clock cases of the reset test stayed unknown until the clock started. The testbench drives rst_n low with a nonblocking write at time 0.
 - The self-checking testbench took 2 min 5 s at the model's 2 ps step. It steps at 20 ps, which is exact for its constant sources, and takes 13 s.
 - The first committed parameter file came from a run of the model bench by hand, outside signoff, whose ngspice lacked the kit's spinit (`ngbehavior=hsa`), and its trim step read 1.787 mV where signoff's runs read 1.663 mV. The file is now the model bench's own output at tt under signoff, and `make model-params` remakes it.
+
+## Datasheet
+
+- The trim deck's loop over all 64 codes first kept its counter in a `let` vector, which the next `op` left behind in the old plot, so the loop stopped after one code with an error. The counter is a control variable, as in the other loops of the deck.
+- The plot script first split the places of the run's table on `_sample_`, while signoff writes them as `tt sample 1`, so it found no offset rows and stopped. It now splits on ` sample `, and a test reads both a nominal row and sampled rows out of order.
