@@ -64,3 +64,4 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 - The trim deck's loop over all 64 codes first kept its counter in a `let` vector, which the next `op` left behind in the old plot, so the loop stopped after one code with an error. The counter is a control variable, as in the other loops of the deck.
 - The plot script first split the places of the run's table on `_sample_`, while signoff writes them as `tt sample 1`, so it found no offset rows and stopped. It now splits on ` sample `, and a test reads both a nominal row and sampled rows out of order.
+- The planted bootstrap-capacitor fault first named the goal on the model's SFDR as the check that it fails, and the CI run stopped on it: signoff 1.6c takes no goal as a fault's check. The fault is judged on the row model_agreement from the same model bench, and the goal's part is a tool row in `signoff/pending`.
