@@ -53,13 +53,8 @@ def read_raw(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def logical_lines(path, seen=None):
-    """Lines of a SPICE file with continuations joined and includes followed."""
-    seen = set() if seen is None else seen
-    path = os.path.abspath(path)
-    if path in seen:
-        return []
-    seen.add(path)
+def joined_lines(path):
+    """Lines of one SPICE file with continuations joined and comments dropped."""
     if not os.path.exists(path):
         raise MeasureError(f"missing netlist {path}")
     joined = []
@@ -72,8 +67,18 @@ def logical_lines(path, seen=None):
                 joined[-1] += " " + line[1:]
             else:
                 joined.append(line)
+    return joined
+
+
+def logical_lines(path, seen=None):
+    """Lines of a SPICE file with continuations joined and includes followed."""
+    seen = set() if seen is None else seen
+    path = os.path.abspath(path)
+    if path in seen:
+        return []
+    seen.add(path)
     result = []
-    for line in joined:
+    for line in joined_lines(path):
         words = line.split()
         if words[0].lower() in (".include", ".inc"):
             target = words[1].strip("'\"")

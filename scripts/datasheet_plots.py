@@ -8,6 +8,7 @@ import csv
 import os
 import re
 import sys
+import tomllib
 
 import matplotlib
 import numpy as np
@@ -15,19 +16,27 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
+from sfdr_post import FUNDAMENTAL_BIN, PERIOD  # noqa: E402
 
+LIMITS = os.path.join(ROOT, "signoff", "nephold.limits.toml")
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
-CLOCK_MHZ = 250.0
-FUNDAMENTAL_BIN = 31
-SFDR_LIMIT_DB = 58
-OFFSET_LIMIT_MV = 3
 TRANSFER = re.compile(r"^transfer code (\d+) balance (\S+) mV$")
 
 
 class PlotError(RuntimeError):
     """A run folder that lacks what a plot needs."""
+
+
+def spec_limit(row, bound):
+    """A bound (min or max) of one row of the locked limits."""
+    with open(LIMITS, "rb") as handle:
+        rows = {spec["name"]: spec for spec in tomllib.load(handle)["spec"]}
+    if row not in rows or bound not in rows[row]:
+        raise PlotError(f"no {bound} of row {row} in {LIMITS}")
+    return rows[row][bound]
 
 
 def read_values(run):
@@ -61,12 +70,13 @@ def plot_spectrum(run, png):
     samples = np.loadtxt(path)
     amplitude = measure.amplitudes(samples)
     level = 20 * np.log10(np.maximum(amplitude / amplitude[FUNDAMENTAL_BIN], 1e-12))
-    frequency = np.arange(len(amplitude)) * CLOCK_MHZ / len(samples)
+    frequency = np.arange(len(amplitude)) / (PERIOD * 1e6 * len(samples))
+    limit = spec_limit("sfdr", "min")
 
     # draw each bin as a stem, the fundamental at 0 dBc
     figure, axes = plt.subplots(figsize=(5.5, 3.2))
     axes.vlines(frequency[1:], -140, level[1:], colors="#2050a0")
-    axes.axhline(-SFDR_LIMIT_DB, color="#c03030", linestyle="--", linewidth=1, label="limit, -58 dBc")
+    axes.axhline(-limit, color="#c03030", linestyle="--", linewidth=1, label=f"limit, -{limit} dBc")
     sfdr = measure.sfdr_db(samples, FUNDAMENTAL_BIN)
     axes.set_ylim(-120, 5)
     axes.set_xlabel("frequency (MHz)")
@@ -78,13 +88,14 @@ def plot_spectrum(run, png):
 
 def plot_sfdr_corners(values, png):
     figures = [pick(values, "sfdr", corner)[0] for corner in CORNERS]
+    limit = spec_limit("sfdr", "min")
 
     # bars against the limit
     figure, axes = plt.subplots(figsize=(5.0, 3.0))
     axes.bar(CORNERS, figures, color="#2050a0", width=0.6)
     for index, value in enumerate(figures):
         axes.text(index, value + 0.8, f"{value:.1f}", ha="center", fontsize=8)
-    axes.axhline(SFDR_LIMIT_DB, color="#c03030", linestyle="--", linewidth=1, label="limit, 58 dB")
+    axes.axhline(limit, color="#c03030", linestyle="--", linewidth=1, label=f"limit, {limit} dB")
     axes.set_ylim(40, max(figures) + 8)
     axes.set_ylabel("SFDR (dB)")
     axes.set_title("SFDR at 121.09 MHz, ibias 50 uA, extracted core", fontsize=9)
@@ -108,10 +119,11 @@ def read_transfer(run, corner):
 
 
 def plot_trim_transfer(run, png):
+    reach = spec_limit("trim_range", "min")
     figure, axes = plt.subplots(figsize=(5.0, 3.2))
     for corner in CORNERS:
         axes.plot(range(64), read_transfer(run, corner), marker=".", markersize=3, linewidth=1, label=corner)
-    axes.axhspan(-45, 45, color="#d0d0d0", alpha=0.4, label="required reach, +-45 mV")
+    axes.axhspan(-reach, reach, color="#d0d0d0", alpha=0.4, label=f"required reach, +-{reach} mV")
     axes.set_xlabel("trim code")
     axes.set_ylabel("input that balances the outputs (mV)")
     axes.set_title("Trim transfer, input-referred (trim bench)", fontsize=9)
@@ -120,6 +132,7 @@ def plot_trim_transfer(run, png):
 
 
 def plot_offset_seeds(values, png):
+    limit = spec_limit("offset_typical", "max")
     figure, axes = plt.subplots(figsize=(5.5, 3.2))
     position = 0
     ticks = []
@@ -133,7 +146,7 @@ def plot_offset_seeds(values, png):
         axes.scatter(seeds, after, s=10, color="#2050a0", label="after trim, magnitude" if corner == "tt" else None)
         ticks.append((position + (len(before) - 1) / 2, corner))
         position += len(before) + 2
-    axes.axhline(OFFSET_LIMIT_MV, color="#c03030", linestyle="--", linewidth=1, label="limit after trim, 3 mV")
+    axes.axhline(limit, color="#c03030", linestyle="--", linewidth=1, label=f"limit after trim, {limit} mV")
     axes.set_xticks([tick for tick, _ in ticks], [name for _, name in ticks])
     axes.set_ylabel("offset at the decision (mV)")
     axes.set_title("Offset over the mismatch seeds (offset bench)", fontsize=9)

@@ -10,27 +10,17 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+from stress import joined_lines  # noqa: E402
+
 DEVICE = re.compile(r"^x\S*\s.*?\b(sky130_fd_pr__\S+)\s+(.*)$", re.IGNORECASE)
 SIZE = re.compile(r"\b([wl])=([0-9.eE+-]+)")
-
-
-def logical_lines(path):
-    """Lines with continuations joined and comments dropped."""
-    lines = []
-    with open(path) as handle:
-        for raw in handle:
-            line = raw.split("$")[0].rstrip()
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            elif line and not line.startswith("*"):
-                lines.append(line)
-    return lines
 
 
 def block_area(path):
     """Device area of one schematic in um2, and the number of devices counted."""
     total, count = 0.0, 0
-    for line in logical_lines(path):
+    for line in joined_lines(path):
         match = DEVICE.match(line)
         if not match:
             continue
