@@ -23,7 +23,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     raw = stress.read_raw(os.path.join(folder, "sfdr.raw"))
     time = raw["time"]
-    wave = {name: stress.node(raw, name) for name in ("outp", "outn", "done")}
+    wave = {name: stress.node(raw, name) for name in ("outp", "outn", "done", "xdut.holdp", "xdut.holdn")}
     wave["charge"] = stress.node(raw, "charge")
 
     # check calibration finished before the sine
@@ -37,6 +37,11 @@ def main():
     differential = (measure.sample_at(time, wave["outp"], instants)
                     - measure.sample_at(time, wave["outn"], instants))
     print(f"sfdr_db = {measure.sfdr_db(differential, FUNDAMENTAL_BIN):.3f}")
+
+    # the sampled value on its own: the hold nodes at the same instants
+    held = (measure.sample_at(time, wave["xdut.holdp"], instants)
+            - measure.sample_at(time, wave["xdut.holdn"], instants))
+    print(f"hold_sfdr_db = {measure.sfdr_db(held, FUNDAMENTAL_BIN):.3f}")
 
     # keep the held record for the datasheet's spectrum
     numpy.savetxt(os.path.join(folder, "held_differential.txt"), differential, fmt="%.9e")

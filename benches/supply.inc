@@ -8,8 +8,11 @@
 .param period=4n edge=40p fin=121.09375e6 vcm=1.0 amp=0.2 vdiff=0
 .param trelease=125n
 
+* bias current into the pin, a parameter so that rows can hold at a receiver's +-10 and +-20 %
+.param ibias=50u
+
 * supply and bias input
 vsupply vdd 0 {vdd}
 vground vss 0 0
-ibias vdd ibias 50u
+ibias vdd ibias {ibias}
 
