@@ -15,9 +15,11 @@ Acal [hold_cmp_d dec_d rst_n_d clk_d]
 .model nephold_cal_cosim d_cosim simulation="$ROOT/build/cosim/nephold_cal_cosim.so" delay=20p
 
 * restore the levels
+* The bridges give 200 ps edges. With 20 ps edges the kit inverters behind them kicked their
+* outputs 0.13 V past the rail at ff_cold.
 Adrive [done_d cmp_en_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
 + [done_a cmp_en_a trim5_a trim4_a trim3_a trim2_a trim1_a trim0_a] nephold_cal_drive
-.model nephold_cal_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p
+.model nephold_cal_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p
 
 * buffer the trim code
 * Both stages are inv_2, because each one drives one side of the DAC's steering pairs.

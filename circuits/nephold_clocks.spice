@@ -2,23 +2,27 @@
 .subckt nephold_clocks clk cmp_en phi_t phi_tb phi_b strobe vdd vss
 
 * drive track phase
-XMt_pre_p t_pre clk vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ sized so that the two-stage phi_t path matches the three-stage phi_tb path, skew 7 ps at tt
-XMt_pre_n t_pre clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ half the PMOS
-XMt_drv_p phi_t t_pre vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=12 as=6.09 ad=5.22 ps=46.06 pd=39.48 $ phi_t rises in 67 ps (10 to 90 %) into 160 fF at tt
-XMt_drv_n phi_t t_pre vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 as=3.48 ad=2.61 ps=26.32 pd=19.74 $ phi_t falls in 54 ps into 160 fF at tt
+* Every phase starts from t_pre, so that only one stage takes the 40 ps edge of clk. Each edge
+* that a stage passes on is kept slow enough for the next stage to follow it, because a fast
+* input edge kicks a lightly held output through Cgd up to 0.13 V past the rail at ff_cold.
+XMt_pre_p t_pre clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ small, so that t_pre rises slowly enough for phi_t to fall without a kick above vdd
+XMt_pre_n t_pre clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half the PMOS; phi_t rises 154 ps after clk at tt
+XMt_drv_p phi_t t_pre vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=6 as=3.48 ad=2.61 ps=26.32 pd=19.74 $ phi_t rises in 65 ps (10 to 90 %) at tt; wider kicked dly1 and the pass gates above vdd
+XMt_drv_n phi_t t_pre vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 as=3.48 ad=2.61 ps=26.32 pd=19.74 $ phi_t falls in 48 ps at tt, 53 ps ahead of phi_tb
 
 * drive complement phase
-XMtb_pre1_p tb_pre1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ same clk load as XMt_pre_p
-XMtb_pre1_n tb_pre1 clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ half the PMOS
-XMtb_pre2_p tb_pre2 tb_pre1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 as=4.35 ad=2.9 ps=31.74 pd=21.16 $ taper of 2.5 into the driver
-XMtb_pre2_n tb_pre2 tb_pre1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 as=2.9 ad=1.45 ps=21.16 pd=10.58 $ half the PMOS
+* phi_tb is one stage behind phi_t at both edges. At the sampling edge the pass gate is
+* released before the switch gate is pulled down, and at the start of track the pull-down
+* lets go after the precharge has started.
+XMtb_pre2_p tb_pre2 t_pre vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 as=1.74 ad=0.87 ps=13.16 pd=6.58 $ slow rise, the driver's 54 um of Cgd kicked phi_tb 0.12 V above vdd at ff_cold behind a 20 um device
+XMtb_pre2_n tb_pre2 t_pre vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 as=2.9 ad=1.45 ps=21.16 pd=10.58 $ sets the sampling edge, phi_tb rises 204 ps after clk at tt
 XMtb_drv_p phi_tb tb_pre2 vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=12 as=6.09 ad=5.22 ps=46.06 pd=39.48 $ phi_tb rises in 61 ps into 160 fF at tt
 XMtb_drv_n phi_tb tb_pre2 vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=6 as=3.48 ad=2.61 ps=26.32 pd=19.74 $ phi_tb falls in 43 ps into 160 fF at tt
 
 * delay phi_t
 XMdly1_p dly1 phi_t vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum inverter, sets the phi_b delay with the NOR
 XMdly1_n dly1 phi_t vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ minimum width
-XMdly2_p late dly1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ twice the first stage, its gate load cuts the kick from phi_t on dly1 from 0.16 to 0.12 V at tt
+XMdly2_p late dly1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ slow rise of late, which kicked b_mid 0.11 V above vdd at ff_cold at 2 um
 XMdly2_n late dly1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ half the PMOS
 
 * form body phase
@@ -28,9 +32,9 @@ XMdly2_n late dly1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.
 * The late device sits at the supply end of the PMOS stack. With its drain on phi_b, the fall
 * of phi_b kicked the weak late node 0.24 V below ground and put 2.13 V across the delay
 * inverter at ff_cold.
-XMb_p_late b_mid late vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58 $ series pair, phi_b rises 150 to 215 ps after phi_t over the corners
+XMb_p_late b_mid late vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58 $ series pair, phi_b rises 190 to 290 ps after the switch gate falls over the corners
 XMb_p_clk phi_b clk b_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58 $ same as XMb_p_late
-XMb_n_clk phi_b clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ phi_b falls 26 to 37 ps after clk rises, ahead of phi_t (77 ps at ff_cold)
+XMb_n_clk phi_b clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ phi_b falls 59 to 76 ps after clk starts to rise, at least 70 ps ahead of phi_t
 XMb_n_late phi_b late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ only holds phi_b low in track
 
 * tie the PMOS stack node low in track
@@ -40,8 +44,8 @@ XMb_n_late phi_b late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad
 XMb_tie b_mid late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um holds b_mid within 0.12 V of vdd as late rises at tt, 0.14 V at minimum width
 
 * gate comparator strobe
-XMs_nand_pb s_nand phi_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ strobe follows phi_b by 75 to 115 ps over the corners
-XMs_nand_pe s_nand cmp_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ same as XMs_nand_pb
+XMs_nand_pb s_nand phi_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ small, so that strobe falls slowly enough not to kick itself past vdd
+XMs_nand_pe s_nand cmp_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ same as XMs_nand_pb
 XMs_nand_nb s_nand phi_b s_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ stacked, same as the PMOS
 XMs_nand_ne s_mid cmp_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ stacked, same as the PMOS
 
@@ -53,6 +57,15 @@ XMs_tie s_mid cmp_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=
 * drive strobe
 XMs_drv_p strobe s_nand vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58 $ drives the comparator strobe input (6 um of gate) and wire
 XMs_drv_n strobe s_nand vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half the PMOS
+
+* hold the weak nodes with gate capacitance
+* Each of these nodes is held by one small device when the edge of a gate that overlaps it
+* arrives. About 10 to 25 fF keeps each kick within 60 mV of the rail at ff_cold.
+XMdly1_load vss dly1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ kick from the rise of phi_t, 0.10 V without it
+XMlate_load vss late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ kick from the stack node, 0.06 V without it
+XMb_mid_load vss b_mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ kick from clk through XMb_p_clk, 0.11 V without it
+XMb_load vss phi_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ kick from clk through the NOR, 0.10 V without it; phi_b still rises 190 to 290 ps after the switch gate
+XMs_mid_load vss s_mid vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ kick from the rise of cmp_en, 0.11 V without it
 
 * add wire estimates
 Cwire_phi_t phi_t vss 10f

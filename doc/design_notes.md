@@ -65,3 +65,7 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - The trim deck's loop over all 64 codes first kept its counter in a `let` vector, which the next `op` left behind in the old plot, so the loop stopped after one code with an error. The counter is a control variable, as in the other loops of the deck.
 - The plot script first split the places of the run's table on `_sample_`, while signoff writes them as `tt sample 1`, so it found no offset rows and stopped. It now splits on ` sample `, and a test reads both a nominal row and sampled rows out of order.
 - The planted bootstrap-capacitor fault first named the goal on the model's SFDR as the check that it fails, and the CI run stopped on it: signoff 1.6c takes no goal as a fault's check. The fault is judged on the row model_agreement from the same model bench, and the goal's part is a tool row in `signoff/pending`.
+
+## Receiver conditions
+
+- device_stress read 2.020 V at ff_cold from 185 terminal pairs, all of them edge kicks: a fast input edge couples through Cgd into an output that only a small or still-off device holds, 60 to 130 mV past the rail. A shortened sfdr deck (200 ns, reset and calibration included, `signoff sim` of a scratch copy at ff_cold, 43 s a run) reproduced 2.0202 V and was used for each step. The bridges' 200 ps edges took the logic's inverters off the list (2.006 V left). Slowing tb_pre2's rise took phi_tb from 2.006 to 1.958 V but took tb_pre1, which then had less load, from 1.976 to 1.989 V. A longer-channel tb_pre2 driver (16/0.3) and moving the phi_b device of the strobe NAND to the bottom of its stack each made things worse (2.035 V on tb_pre2 and 0.23 V below ground on the NAND's stack node), and were undone. The phi_tb path now starts from t_pre, so only one stage takes clk's 40 ps edge, and the weak nodes (dly1, late, b_mid, phi_b and the NAND's stack node) carry 10 to 25 fF of gate capacitance. The clock block and the bridges then read within the rule at ff_cold. phi_t and phi_tb now start track 150 and 250 ps after clk at tt, about 70 ps later than before, and the sfdr bench at tt read 74.1 dB (hold nodes 83.0 dB) with the slower of the two variants tried.
