@@ -73,7 +73,7 @@ cpu: cosim wells layout
 keeper-check: cosim wells layout
 	bash scripts/keeper_check.sh
 
-# each block's shortest bench at the crossings of the ranges, recorded in runs/
+# each block's shortest bench at the crossings of the ranges, and every bench with the bias 20 % off, recorded in runs/
 crossings: cosim wells layout
 	$(PYTHON) scripts/crossings.py
 

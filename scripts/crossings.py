@@ -26,6 +26,18 @@ BENCHES = {
     "trim": "trim DAC and bias",
 }
 
+# every bench at the locked corners with the bias current 20 % off
+BIAS_CORNERS = "tt,ss_cold,ss_hot,ff_cold"
+BIAS_CURRENTS = "ibias=40u,60u"
+BIAS_BENCHES = {
+    "sfdr": "SFDR, hold nodes, headroom and stress",
+    "feedthrough": "hold feedthrough",
+    "noise": "output noise",
+    "trim": "trim reach and step",
+    "offset": "offset search, one nominal run",
+    "startup": "bias start-up",
+}
+
 
 def value(item):
     """One TOML value."""
@@ -79,8 +91,19 @@ def run(bench):
     """One bench at every crossing, with what signoff sim printed."""
     print(f"crossings: {bench}", flush=True)
     names = ",".join(corner["name"] for corner in CORNERS)
-    result = subprocess.run(["signoff", "sim", CROSSED, bench, "--corner", names, "--samples", "0", "-j", "2"],
-                            cwd=ROOT, capture_output=True, text=True)
+    return simulate(bench, [CROSSED, bench, "--corner", names, "--samples", "0", "-j", "2"])
+
+
+def run_bias(bench):
+    """One bench at the locked corners with the bias current low and high."""
+    print(f"crossings: {bench} at {BIAS_CURRENTS}", flush=True)
+    return simulate(bench, [CONFIG, bench, "--corner", BIAS_CORNERS, "--at", BIAS_CURRENTS, "--samples", "0",
+                            "--out", f"build/crossings/bias_{bench}", "-j", "2"])
+
+
+def simulate(bench, arguments):
+    """Run signoff sim and keep the figure and row lines that it printed."""
+    result = subprocess.run(["signoff", "sim"] + arguments, cwd=ROOT, capture_output=True, text=True)
     lines = [line for line in result.stdout.splitlines() if line.startswith(f"{bench} ") or line.startswith("row ")]
     if not lines:
         lines = (result.stdout + result.stderr).strip().splitlines()[:3] or ["no output"]
@@ -91,6 +114,8 @@ def main():
     write_config()
     with ThreadPoolExecutor(max_workers=len(BENCHES)) as pool:
         results = list(pool.map(run, BENCHES))
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        bias_results = list(pool.map(run_bias, BIAS_BENCHES))
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d")
     out = [f"Crossings, made by 'make crossings' on {stamp} with signoff sim on {CROSSED}, one nominal run each.", ""]
     out += ["| corner | process | vdd | temp | res and cap |", "|---|---|---|---|---|"]
@@ -99,6 +124,12 @@ def main():
     for bench, status, lines in results:
         verdict = "every row met" if status == 0 else "a row missed or a run failed"
         out.append(f"{bench} ({BENCHES[bench]}): {verdict}")
+        out += [f"  {line}" for line in lines]
+    out += ["", f"Bias current 20 % off ({BIAS_CURRENTS}) at the locked corners ({BIAS_CORNERS}), "
+            f"signoff sim on {CONFIG}, one nominal run each.", ""]
+    for bench, status, lines in bias_results:
+        verdict = "every row met" if status == 0 else "a row missed or a run failed"
+        out.append(f"{bench} ({BIAS_BENCHES[bench]}): {verdict}")
         out += [f"  {line}" for line in lines]
     with open(os.path.join(ROOT, RECORD), "w") as handle:
         handle.write("\n".join(out) + "\n")
