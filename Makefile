@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim gmid wells layout layout-picture test signoff sfdr-tt convergence cpu keeper-check crossings flow logic model-params datasheet-plots clean
+.PHONY: all cosim gmid wells layout layout-picture test signoff sfdr-tt convergence cpu keeper-check crossings hold-linearity flow logic model-params datasheet-plots clean
 
 all: cosim gmid wells layout
 
@@ -76,6 +76,10 @@ keeper-check: cosim wells layout
 # each block's shortest bench at the crossings of the ranges, recorded in runs/
 crossings: cosim wells layout
 	$(PYTHON) scripts/crossings.py
+
+# hold-node linearity of the drawn core under the followers, recorded in runs/
+hold-linearity: cosim wells layout
+	bash scripts/hold_linearity.sh
 
 # calibration logic through the stock OpenROAD flow, in build/flow
 flow:
