@@ -26,23 +26,25 @@ XMground bottom phi_tb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
 + as=1.16 ad=0.58 ps=9.16 pd=4.58 $ about 120 ohm, boost spread over a record stays within 15 mV
 
 * boost the gate in track
-XMpass gate pass top top sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2
-+ as=1.16 ad=0.58 ps=9.16 pd=4.58 $ gate within 10 % of its boost 250 to 400 ps into track, wider drains the top plate faster at the start of hold
+XMpass gate pass top top sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
++ as=2.32 ad=1.16 ps=17.16 pd=8.58 $ 8 um carries the drawn gate net's extra 20 fF, wider drains the top plate faster at the start of hold
 XMinput bottom gate in vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
 + as=1.16 ad=2.32 ps=8.58 pd=17.16 $ holds the bottom plate at the input while Mpass draws the gate charge from the top plate
 
 * steer the pass gate
 * In track the pass gate follows the bottom plate rather than vss, so that
 * Mpass never sees more than vdd. Mstart pulls it to the grounded bottom plate
-* at the start of track, before Mfollow has any gate drive. Mrelease and
-* Mstart are kept at minimum width because their overlap with phi_t kicks the
-* pass gate above vdd when phi_t rises.
+* at the start of track, before Mfollow has any gate drive. Mrelease is kept at
+* minimum width because its overlap with phi_t kicks the pass gate above vdd
+* when phi_t rises. Mstart was minimum width too, but the drawn pass net carries
+* about 11 fF, which it took 0.3 ns to pull down, and the switch then opened
+* 0.66 ns into track at ss_hot instead of the schematic's 0.43 ns.
 XMrelease pass phi_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMfollow pass gate bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + as=0.29 ad=0.29 ps=2.58 pd=2.58 $ carries no static current
-XMstart pass phi_t bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMstart pass phi_t bottom vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
++ as=0.58 ad=0.58 ps=4.58 pd=4.58 $ pass gate down within 0.1 ns of phi_t at ss_hot
 
 * pull the gate down in hold
 * Mcascode has its gate at vdd, so that neither device sees the boosted gate.
