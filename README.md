@@ -56,6 +56,11 @@ Every figure below comes from one `signoff run signoff/nephold.toml` on 2026-12-
 | startup_settle (project row) | ≤ 125 ns | 97.5 (tt), 102.9 (ss_cold), 103.6 (ss_hot), 92.9 (ff_cold) ns | all | met |
 | idle_strobes (project row) | 0 | 0 | all | met |
 | device_stress (project row) | ≤ 1.95 V | 1.92 (tt), 1.86 (ss_cold), 1.85 (ss_hot), 2.02 (ff_cold) V | all | unmet at ff_cold, listed |
+| hold_sfdr (project row) | ≥ 66 dB | 83.6 (tt), 77.6 (ss_cold), 79.4 (ss_hot), 86.7 (ff_cold) dB (`signoff sim` of 14bf5c0) | all | met |
+| hold_sfdr_low_bias (project row) | ≥ 66 dB | 73.8 dB at 40 µA (`signoff sim` of 14bf5c0) | ss_hot | met |
+| sfdr_low_bias (project row) | ≥ 58 dB | 85.0 dB at 40 µA, 73.7 dB at 45 µA (`signoff sim` of 14bf5c0) | ss_hot | met |
+| sfdr_high_bias (project row) | ≥ 58 dB | 67.4 dB at 55 µA, 66.5 dB at 60 µA (`signoff sim` of 14bf5c0) | ss_cold | met |
+| sink_headroom_high_bias (project row) | ≥ 0.2 V | 0.2055 V at 55 µA (`signoff sim` of 14bf5c0) | ss_cold | met |
 | model_agreement | ≤ 2 dB | 1.845 dB (CI run of 96511b2) | tt | met |
 | sndr_model (model) | printed, 56 dB stretch | 61.9 dB (CI run of 96511b2) | tt | printed |
 | logic_bench, logic_reset | 0 | 0, 0 (CI run of 96511b2) | no corner | met |
@@ -77,6 +82,7 @@ Longer runs are make targets, each recorded in runs/ with its failures:
 | `make cpu` | runs/cpu_per_clock.txt | CPU per clock of the sfdr and offset decks at tt |
 | `make keeper-check` | runs/keeper_check.txt | the feedthrough and noise decks without their keepers, which must be voided |
 | `make crossings` | runs/crossings.txt | sfdr, feedthrough, noise and trim at ff 85 °C 1.71 V, at ss 0 °C and ss 85 °C with res and cap low, and at ff 0 °C 1.89 V with res and cap high |
+| `make hold-linearity` | runs/hold_linearity.txt | the drawn core's hold nodes under the followers at ss_hot with 40 and 50 µA, then with the followers on ideal copies of the hold nodes, on the core's schematic, and at the other corners |
 
 At the crossings (`make crossings` on 2026-12-24, extracted core) every row held except device_stress at ff 0 °C with res and cap high (2.018 V, the same edge overshoot as at ff_cold). SFDR was at least 69.2 dB, sink headroom at least 0.204 V and noise at most 229.7 µV. The first crossing run voided the noise deck at ff 85 °C 1.71 V, where a single keeper correction left the boosted gates 36 mV from the transient. The deck now repeats the correction, and that crossing is kept as the row noise_fast_hot_low_supply (229.7 µV in `signoff sim` of the noise bench).
 

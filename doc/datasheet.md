@@ -24,7 +24,7 @@ The 50 Ω sources and the 300 fF loads belong to the testbench. They stand for t
 |---|---|
 | nephold_core | both sampling switches with their bootstraps, body switches and well resistors, and the two 1 pF MIM hold capacitors (drawn) |
 | nephold_follower | an nfet_01v8_lvt source follower in its own well with the body on the source, and an nfet sink, one for each side |
-| nephold_trimdac | PMOS binary current sources of 1 to 32 units (7.3 µA unit) steered into outp or outn, and a half-unit centring cell |
+| nephold_trimdac | PMOS binary current sources of 1 to 32 units (8.8 µA unit) steered into outp or outn, and a half-unit centring cell |
 | nephold_comparator | PMOS-input StrongARM comparator with an SR latch, at the follower outputs |
 | nephold_bias | the diode for ibias, the sink mirrors and the DAC's PMOS reference |
 | nephold_clocks | the track, complement, body and strobe phases, at transistor level |
@@ -107,12 +107,12 @@ The spectrum is that of the 64 held differential samples of the sfdr bench at tt
 
 ## Operating conditions
 
-The rows above hold at the testbench's nominal conditions: ibias of 50 µA, an input common mode of 1.0 V, and a code found and read at the same temperature. A receiver sets looser conditions. Apart from the common-mode runs, which were made for this datasheet, the figures below come from the scratch runs on the extracted core of "Design review of the architecture plan", section Review of the third landing. None of them is from the datasheet run, and no CI row holds them yet.
+The rows above hold at the testbench's nominal conditions: ibias of 50 µA, an input common mode of 1.0 V, and a code found and read at the same temperature. A receiver sets looser conditions. The ibias figures below come from `signoff sim` runs of the sfdr bench on commit 14bf5c0 with the extracted core, and the project rows hold_sfdr_low_bias, sfdr_low_bias, sfdr_high_bias and sink_headroom_high_bias hold them. The common-mode runs were made for this datasheet, and the other figures come from the scratch runs on the extracted core of "Design review of the architecture plan", section Review of the third landing. None of them is from the datasheet run.
 
 | Condition | What was measured | Consequence for you |
 |---|---|---|
-| ibias 10 % and 20 % low at ss_hot | SFDR 64.3 dB at 45 µA and 57.2 dB at 40 µA, against 75.2 dB at 50 µA. The hold nodes alone read 67.0 dB at 50 µA and 55.9 dB at 40 µA | keep ibias at 45 µA or more. At 40 µA the SFDR row is not met at ss_hot |
-| ibias 10 % high at ss_cold | SFDR 69.5 dB and 0.2037 V of sink headroom at 55 µA | keep ibias at 55 µA or less. The sink headroom falls by about 3.7 mV for each 5 µA |
+| ibias 10 % and 20 % low at ss_hot | SFDR 73.7 dB at 45 µA and 85.0 dB at 40 µA, against 71.2 dB at 50 µA. The hold nodes alone read 79.0 dB at 45 µA and 73.8 dB at 40 µA | none down to 40 µA. The hold nodes lose about 1 dB for each µA below 45 µA, because the followers settle later |
+| ibias 10 % and 20 % high at ss_cold | SFDR 67.4 dB and 0.2055 V of sink headroom at 55 µA, 66.5 dB and 0.2021 V at 60 µA | keep ibias at 60 µA or less. The sink headroom falls by about 3.6 mV for each 5 µA |
 | input common mode at ss_cold | sink headroom 0.189 V at 0.98 V and 0.226 V at 1.02 V, against 0.207 V at 1.0 V, and SFDR 69.9 and 76.0 dB (`signoff sim` of the sfdr bench at ss_cold with vcm 0.98 and 1.02 V, 2026-12-24, extracted core) | keep the input common mode at 0.992 V or above, because each 10 mV lower costs about 9 mV of headroom. No run has measured an upper bound |
 | output offset after trim | the trim nulls the offset at the comparator's decision, but the differential output keeps the comparator's own offset, −7.54 to +4.98 mV input-referred over the 20 tt seeds | your ADC sees the output offset, not the decision offset. Trim it in the ADC's own calibration until the lane takes the comparator's offset out |
 | decisions with noise | each bit is decided once, and no bench adds the lane's or the comparator's noise to the decisions | one wrong late decision leaves up to 1.5 steps, 3.0 mV at ss_hot |
@@ -130,14 +130,14 @@ The core is drawn by `layout/nephold_core.py`. It is clean in Magic's and the ki
 |---|---|---|
 | nephold_core | 3608 (49.0 × 73.6 µm) | drawn |
 | nephold_cal | 2500 (50 × 50 µm die, 669 µm² of cells at 44 % utilization) | stock OpenROAD flow in the datasheet run |
-| followers, trim DAC, bias, comparator, clocks | 2008 of devices (876, 767, 300, 35 and 29) | device area from the schematics, `python3 scripts/device_area.py` |
+| followers, trim DAC, bias, comparator, clocks | 2026 of devices (900, 767, 295, 35 and 29) | device area from the schematics, `python3 scripts/device_area.py` |
 | whole lane | about 10600 | estimate: the blocks not yet drawn at the core's ratio of drawn to device area (2.2) |
 
 The device area is W × L of every MOS and w × l of every resistor and MIM capacitor, with no spacing, wells or wiring. The core's 1630 µm² of devices took 3608 µm² once drawn, and the estimate for the whole lane applies the same ratio to the undrawn blocks. The 300 fF loads are your ADC's and are not counted.
 
 ## Design review
 
-The plan was reviewed before design work, and each landing since has been reread and rerun. `doc/design_review.rst` keeps every finding with its fix and the run that covers it. Of R1 to R8, C1 and C2 and L1 to L8, every finding is fixed and covered by a row or a recorded run, except two that stay listed in `signoff/pending`: device stress at ff_cold (L2, 2.020 V against the 1.95 V rule, from edge overshoot on fast logic nodes at 1.89 V) and the margin on sink headroom (L3, 0.207 V against 0.2 V at ss_cold, with 0.232 V aimed at). The six findings of the review of the third landing, T1 to T6, are open. They are the conditions in the table of the previous section, the model's agreement at the other corners (5.45 dB at ss_hot and 5.89 dB at ff_cold in the review's scratch runs, against 1.85 dB at tt) and device stress at ff_cold.
+The plan was reviewed before design work, and each landing since has been reread and rerun. `doc/design_review.rst` keeps every finding with its fix and the run that covers it. Of R1 to R8, C1 and C2 and L1 to L8, every finding is fixed and covered by a row or a recorded run, except two that stay listed in `signoff/pending`: device stress at ff_cold (L2, 2.020 V against the 1.95 V rule, from edge overshoot on fast logic nodes at 1.89 V) and the margin on sink headroom (L3, 0.207 V against 0.2 V at ss_cold, with 0.232 V aimed at). Of the six findings of the review of the third landing, T1 is fixed, with the hold nodes at 73.8 dB or more at every corner from 40 to 60 µA, and T2 to T6 are open. They are the conditions in the table of the previous section, the model's agreement at the other corners (5.45 dB at ss_hot and 5.89 dB at ff_cold in the review's scratch runs, against 1.85 dB at tt) and device stress at ff_cold.
 
 ## Not yet met
 
@@ -145,7 +145,6 @@ The plan was reviewed before design work, and each landing since has been reread
 |---|---|---|
 | device stress at ff_cold (project row) | 2.020 V against 1.95 V | three recorded attempts, listed in `signoff/pending` |
 | sink headroom margin (review finding L3) | 0.207 V, row met, 0.232 V aimed at | three recorded attempts, listed |
-| SFDR and hold nodes with ibias 10 % to 20 % off | 57.2 dB at ss_hot with 40 µA | review finding T1, not yet built, listed in `signoff/pending` |
 | output offset after trim | −7.54 to +4.98 mV at tt | review finding T2, not yet built, listed |
 | offset with noisy decisions, offset after a temperature change | not measured | review findings T6 and T3, not yet built, listed |
 | model agreement at the corners other than tt | 5.89 dB at ff_cold | review finding T4, not yet built, listed |

@@ -5,7 +5,7 @@ Each entry is a failure met while building the circuit, with its cause and the f
 ## Devices and sizing
 
 - The first gm/ID tables showed a constant gm. The sweep read device quantities without saving them, so ngspice kept only the last point. `scripts/gmid.py` now saves gm, gds and cgg of every device before the sweep.
-- nfet_01v8_lvt at L = 0.15 µm has a threshold near 0.59 V at tt, higher than at long length, so the follower cannot run in strong inversion within the 0.2 V sink headroom. It runs at gm/ID of about 24 at ss_cold, 360 µm wide, with Vgs of 0.57 V at 0.36 mA.
+- nfet_01v8_lvt at L = 0.15 µm has a threshold near 0.59 V at tt, higher than at long length, so the follower cannot run in strong inversion within the 0.2 V sink headroom. It runs at gm/ID of about 23 at ss_cold, 440 µm wide, with Vgs of 0.57 V at 0.43 mA.
 - With the follower in moderate inversion the trim transfer is logarithmic at the ends of the code range, and the first unit of 6.5 µA reached only 46 mV at tt. The unit was raised to 7.3 µA, which gives 59 mV of reach at tt and 54 mV at ff_cold with a 2.0 mV step at ss_hot (trim bench).
 - Output noise read 282 µV at tt, with most of it below 100 MHz. Flicker noise of the 192/0.5 sinks dominated. The sinks are now 384/1 with the bias diode at the same length, which brought the noise to 207 µV at tt in the same deck.
 - The first comparator took 1.5 ns to resolve 0.5 mV at ss_cold, because |Vt| of pfet_01v8 is about 0.85 V there. Input fingers of 1 µm (lowest |Vt|), lvt cross-coupled NMOS, a wider tail and a stronger output latch bring it to 0.5 ns at 0.3 and 0.55 V common mode. At 0.8 V common mode it still takes 0.9 ns, which is listed.
@@ -19,7 +19,11 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - The sampler's middle node ran ahead of the boosted gate when Moff turned on, which put 2.01 V across the gate cascode at ss_hot. A wider cascode costs about 2.6 mV of boost for each µm, so a low-threshold cascode of the same size is used.
 - At 1.89 V, the 60 to 130 mV by which fast logic edges overshoot the rail already break the 1.95 V stress rule, so device stress at ff_cold is now set by edge rates: phi_b at each rising clock edge (2.016 V), the kit inverters behind the 20 ps bridges of the calibration logic, and phi_tb. A 10 fF load on phi_b took its overshoot only from 0.114 to 0.085 V, and 100 ps bridge edges, tried in a copy, removed the inverters from the list but left the clock block at 2.02 V. This stays listed.
 - Lowering the follower's Vgs for more sink headroom needs more width or less current, and both slow its output. At ss_hot the hold node needs about 1 ns of the 2 ns track phase, and what the follower has not settled by the end of track is copied into the hold node through Cgs. Three attempts (an 800 µm follower with 0.75 µm sinks, an 800 µm follower with the old sinks, and a 600 µm follower at 0.8 times the current) reached 0.237 to 0.241 V at ss_cold but lost 0.9 dB of SFDR at tt or 12 dB at ss_hot, so the follower is unchanged.
-- From a dead supply, pbias started at vdd, because about 800 µm² of DAC gates held it there, and the 29 µA reference needed 200 ns to pull it down. The reference now runs at 117 µA into sixteen DAC units, and the bias settles in about 100 ns (startup bench).
+- From a dead supply, pbias started at vdd, because about 800 µm² of DAC gates held it there, and the 29 µA reference needed 200 ns to pull it down. The reference now runs at 140 µA into sixteen DAC units, and the bias settles in about 100 ns (startup bench).
+- At ss_hot the hold nodes read 55.8 dB with ibias at 40 µA and 66.6 dB at 50 µA on the extracted core, against 69.0 dB at 40 µA on the core's schematic and 90.8 dB with the followers driven from ideal copies of the hold nodes (`make hold-linearity` on the circuit of cd649c0, `runs/hold_linearity.txt` of commit 840266b). Two things combine. The drawn pass net carries about 11 fF and the switch gate net about 20 fF that the schematic lacks, and the 0.42 µm start device took 0.3 ns to pull the pass gate down, so the switch began to move the hold node 0.66 ns into track instead of 0.43 ns. A falling step near Nyquist then slews the follower's output, about 1.2 pF, at the follower's own current for most of what is left of the track phase. Whatever the follower has not recovered when the switch opens flows as gate current through the switch and the 50 Ω source, and that error grows steeply as the bias falls. The start device is now 2 µm and the pass device 8 µm, which starts the hold node 0.44 ns into track on the extracted core and gives 68.0 dB at 40 µA (hold_linearity bench, ss_hot, commit b33f96c).
+- Placing the follow and start devices beside the PMOS devices, to shorten the pass net, left its extracted capacitance at 11 fF and the hold nodes at 56.9 dB, so the wiring is not where that capacitance comes from. The row was left as drawn.
+- A larger hold capacitor, tried with the faster bootstrap by editing the extracted netlist, read 65.4 dB at 1.5 pF and 64.6 dB at 2 pF, against 68.2 dB at 1 pF (ss_hot, 40 µA, hand runs of the hold_linearity deck). The slower track bandwidth costs more than the smaller share of the follower's gate capacitance saves.
+- With the faster bootstrap the hold nodes still fell from 79.6 dB at 50 µA to 68.0 dB at 40 µA at ss_hot, because the follower was still recovering from the falling step. More current alone costs sink headroom at ss_cold, where 10 % more current left 0.2005 V at the equivalent of 55 µA, and 10 % more current with a 400 µm follower gave only 72.1 dB at 40 µA (hand runs of the hold_linearity deck). The follower's current and width were raised together by a fifth, to 440 µm at 14.3 times the bias diode with the DAC reference scaled alike, which keeps Vgs and the headroom where they were. The hold nodes then read 74.4 dB at ss_hot with 40 µA and at least 78.2 dB at every other corner and current from 40 to 60 µA (hold_linearity bench, commit 14bf5c0).
 
 ## Layout
 
