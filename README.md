@@ -66,7 +66,7 @@ Every figure below comes from one `signoff run signoff/nephold.toml` on 2026-12-
 | logic_bench, logic_reset | 0 | 0, 0 (CI run of 96511b2) | no corner | met |
 | flow_route, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.0717 ns, 0.1943 ns (CI run of 96511b2) | slow and fast Liberty | met |
 
-The drawn core is signed off alone by `signoff run signoff/nephold_core.toml`, which gave SIGNOFF PASS on 2026-12-24, its two planted faults caught: no DRC error in Magic or in the kit's KLayout deck, an LVS match, and core_feedthrough of −80.6 (tt), −80.8 (ss_cold), −79.8 (ss_hot) and −80.7 (ff_cold) dB on the extracted core, against −50 dB. Its area is 3608 µm² (49.0 × 73.6 µm). The layout is drawn by `layout/nephold_core.py`, and `make layout-picture` draws the picture below.
+The drawn core is signed off alone by `signoff run signoff/nephold_core.toml`, which gave SIGNOFF PASS on 2026-12-24 on commit 7149a56, its two planted faults caught: no DRC error in Magic or in the kit's KLayout deck, an LVS match, and core_feedthrough of −80.8 (tt), −80.9 (ss_cold), −80.0 (ss_hot) and −80.9 (ff_cold) dB on the extracted core, against −50 dB. The same run prints the hold nodes' SFDR under the followers (stretch row core_hold_sfdr): 83.3 (tt), 79.2 (ss_cold), 79.9 (ss_hot) and 85.7 (ff_cold) dB. Its area is 3608 µm² (49.0 × 73.6 µm). The layout is drawn by `layout/nephold_core.py`, and `make layout-picture` draws the picture below.
 
 ![nephold_core layout](doc/nephold_core_layout.png)
 
