@@ -21,9 +21,9 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Lowering the follower's Vgs for more sink headroom needs more width or less current, and both slow its output. At ss_hot the hold node needs about 1 ns of the 2 ns track phase, and what the follower has not settled by the end of track is copied into the hold node through Cgs. Three attempts (an 800 µm follower with 0.75 µm sinks, an 800 µm follower with the old sinks, and a 600 µm follower at 0.8 times the current) reached 0.237 to 0.241 V at ss_cold but lost 0.9 dB of SFDR at tt or 12 dB at ss_hot, so the follower is unchanged.
 - From a dead supply, pbias started at vdd, because about 800 µm² of DAC gates held it there, and the 29 µA reference needed 200 ns to pull it down. The reference now runs at 140 µA into sixteen DAC units, and the bias settles in about 100 ns (startup bench).
 - At ss_hot the hold nodes read 55.8 dB with ibias at 40 µA and 66.6 dB at 50 µA on the extracted core, against 69.0 dB at 40 µA on the core's schematic and 90.8 dB with the followers driven from ideal copies of the hold nodes (`make hold-linearity` on the circuit of cd649c0, `runs/hold_linearity.txt` of commit 840266b). Two things combine. The drawn pass net carries about 11 fF and the switch gate net about 20 fF that the schematic lacks, and the 0.42 µm start device took 0.3 ns to pull the pass gate down, so the switch began to move the hold node 0.66 ns into track instead of 0.43 ns. A falling step near Nyquist then slews the follower's output, about 1.2 pF, at the follower's own current for most of what is left of the track phase. Whatever the follower has not recovered when the switch opens flows as gate current through the switch and the 50 Ω source, and that error grows steeply as the bias falls. The start device is now 2 µm and the pass device 8 µm, which starts the hold node 0.44 ns into track on the extracted core and gives 68.0 dB at 40 µA (hold_linearity bench, ss_hot, commit b33f96c).
-- Placing the follow and start devices beside the PMOS devices, to shorten the pass net, left its extracted capacitance at 11 fF and the hold nodes at 56.9 dB, so the wiring is not where that capacitance comes from. The row was left as drawn.
-- A larger hold capacitor, tried with the faster bootstrap by editing the extracted netlist, read 65.4 dB at 1.5 pF and 64.6 dB at 2 pF, against 68.2 dB at 1 pF (ss_hot, 40 µA, hand runs of the hold_linearity deck). The slower track bandwidth costs more than the smaller share of the follower's gate capacitance saves.
-- With the faster bootstrap the hold nodes still fell from 79.6 dB at 50 µA to 68.0 dB at 40 µA at ss_hot, because the follower was still recovering from the falling step. More current alone costs sink headroom at ss_cold, where 10 % more current left 0.2005 V at the equivalent of 55 µA, and 10 % more current with a 400 µm follower gave only 72.1 dB at 40 µA (hand runs of the hold_linearity deck). The follower's current and width were raised together by a fifth, to 440 µm at 14.3 times the bias diode with the DAC reference scaled alike, which keeps Vgs and the headroom where they were. The hold nodes then read 74.4 dB at ss_hot with 40 µA and at least 78.2 dB at every other corner and current from 40 to 60 µA (hold_linearity bench, commit 14bf5c0).
+- Placing the follow and start devices beside the PMOS devices, to shorten the pass net, left its extracted capacitance at 11 fF and the hold nodes at 56.9 dB (hold_linearity bench, ss_hot, 40 µA, on the layout of cd649c0 with the row reordered), so the wiring is not where that capacitance comes from. The row was left as drawn.
+- A larger hold capacitor, tried by editing the extracted netlist of the reordered row with the start device at 2 µm and the pass device at 8 µm, read 65.4 dB at 1.5 pF and 64.6 dB at 2 pF, against 68.2 dB at 1 pF (ss_hot, 40 µA, hand runs of the hold_linearity deck). The slower track bandwidth costs more than the smaller share of the follower's gate capacitance saves.
+- With the faster bootstrap the hold nodes still fell from 79.6 dB at 50 µA to 68.0 dB at 40 µA at ss_hot, because the follower was still recovering from the falling step. More current alone costs sink headroom at ss_cold, where 10 % more current left 0.2005 V at the equivalent of 55 µA, and 10 % more current with a 400 µm follower gave only 72.1 dB at 40 µA (hand runs of the hold_linearity deck on the extracted core of b33f96c, with the follower and ibias edited). The follower's current and width were raised together by a fifth, to 440 µm at 14.3 times the bias diode with the DAC reference scaled alike, which keeps Vgs and the headroom where they were. The hold nodes then read 74.4 dB at ss_hot with 40 µA and at least 78.2 dB at every other corner and current from 40 to 60 µA (hold_linearity bench, commit 14bf5c0).
 
 ## Layout
 
