@@ -72,4 +72,4 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 ## Receiver conditions
 
-- device_stress read 2.020 V at ff_cold from 185 terminal pairs, all of them edge kicks: a fast input edge couples through Cgd into an output that only a small or still-off device holds, 60 to 130 mV past the rail. A shortened sfdr deck (200 ns, reset and calibration included, `signoff sim` of a scratch copy at ff_cold, 43 s a run) reproduced 2.0202 V and was used for each step. The bridges' 200 ps edges took the logic's inverters off the list (2.006 V left). Slowing tb_pre2's rise took phi_tb from 2.006 to 1.958 V but took tb_pre1, which then had less load, from 1.976 to 1.989 V. A longer-channel tb_pre2 driver (16/0.3) and moving the phi_b device of the strobe NAND to the bottom of its stack each made things worse (2.035 V on tb_pre2 and 0.23 V below ground on the NAND's stack node), and were undone. The phi_tb path now starts from t_pre, so only one stage takes clk's 40 ps edge, and the weak nodes (dly1, late, b_mid, phi_b and the NAND's stack node) carry 10 to 25 fF of gate capacitance. The clock block and the bridges then read within the rule at ff_cold. phi_t and phi_tb now start track 150 and 250 ps after clk at tt, about 70 ps later than before, and the sfdr bench at tt read 74.1 dB (hold nodes 83.0 dB) with the slower of the two variants tried.
+- device_stress read 2.020 V at ff_cold from 185 terminal pairs, all of them edge kicks: a fast input edge couples through Cgd into an output that only a small or still-off device holds, 60 to 130 mV past the rail. A shortened sfdr deck (200 ns, reset and calibration included, `signoff sim` of a scratch copy at ff_cold, 43 s a run) reproduced 2.0202 V and was used for each step. The bridges' 200 ps edges took the logic's inverters off the list (2.006 V left). Slowing tb_pre2's rise took phi_tb from 2.006 to 1.958 V but took tb_pre1, which then had less load, from 1.976 to 1.989 V. A longer-channel tb_pre2 driver (16/0.3) and moving the phi_b device of the strobe NAND to the bottom of its stack each made things worse (2.035 V on tb_pre2 and 0.23 V below ground on the NAND's stack node), and were undone. The bridges' 200 ps edges and 10 to 25 fF of gate capacitance on the weak nodes (dly1, late, b_mid, tb_pre1, phi_b and the strobe NAND's stack node) then brought the clock block within the rule. A first version fed the phi_tb path from t_pre, so that only one stage took clk's 40 ps edge, but phi_tb then fell 80 ps after phi_t rose at the start of track. With the sampler's 2 um start device the pass device opened while the gate pull-down was still on, the top plate drained through it, and the bottom plate fell to -0.23 V at ff_cold (2.110 V across the release and start devices, `signoff sim` of sfdr at ff_cold after the merge). The phi_tb path starts from clk again, and the skews come from unequal pull-up and pull-down strengths in the first two stages: phi_tb falls 8 to 27 ps before phi_t rises, and phi_t falls 5 to 27 ps before phi_tb rises over the corners (short scratch runs of the sfdr deck).
