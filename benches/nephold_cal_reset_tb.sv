@@ -19,9 +19,11 @@ module nephold_cal_reset_tb;
     logic [CASES-1:0] clk;
     logic [CASES-1:0] dec = '0;
     logic [CASES-1:0] hold_cmp = '0;
-    logic [5:0] trim   [0:CASES-1];
-    logic       cmp_en [0:CASES-1];
-    logic       done   [0:CASES-1];
+    logic [5:0] trim      [0:CASES-1];
+    logic [5:0] cmp_trim  [0:CASES-1];
+    logic       cmp_short [0:CASES-1];
+    logic       cmp_en    [0:CASES-1];
+    logic       done      [0:CASES-1];
 
     integer unknowns [0:CASES-1];
     integer samples = 0;
@@ -37,13 +39,15 @@ module nephold_cal_reset_tb;
     generate
         for (lane = 0; lane < CASES; lane = lane + 1) begin : cases
             nephold_cal logic_under_test (
-                .clk      (clk[lane]),
-                .rst_n    (rst_n),
-                .dec      (dec[lane]),
-                .hold_cmp (hold_cmp[lane]),
-                .trim     (trim[lane]),
-                .cmp_en   (cmp_en[lane]),
-                .done     (done[lane])
+                .clk       (clk[lane]),
+                .rst_n     (rst_n),
+                .dec       (dec[lane]),
+                .hold_cmp  (hold_cmp[lane]),
+                .trim      (trim[lane]),
+                .cmp_trim  (cmp_trim[lane]),
+                .cmp_short (cmp_short[lane]),
+                .cmp_en    (cmp_en[lane]),
+                .done      (done[lane])
             );
         end
     endgenerate
@@ -71,10 +75,10 @@ module nephold_cal_reset_tb;
         hold_cmp = $random(seed);
     end
 
-    function automatic integer unknown_bits(input logic [7:0] bits);
+    function automatic integer unknown_bits(input logic [14:0] bits);
         integer bit_index, count;
         count = 0;
-        for (bit_index = 0; bit_index < 8; bit_index = bit_index + 1)
+        for (bit_index = 0; bit_index < 15; bit_index = bit_index + 1)
             if (bits[bit_index] === 1'bx || bits[bit_index] === 1'bz)
                 count = count + 1;
         return count;
@@ -86,10 +90,12 @@ module nephold_cal_reset_tb;
         #(SETTLE_PS);
         samples = samples + 1;
         for (index = 0; index < CASES; index = index + 1) begin
-            count = unknown_bits({trim[index], cmp_en[index], done[index]});
+            count = unknown_bits({trim[index], cmp_trim[index], cmp_short[index], cmp_en[index],
+                                  done[index]});
             if (count > 0 && unknowns[index] == 0)
-                $display("nephold_cal_reset_tb: case %0d first unknown at %.1f ns: trim %b, cmp_en %b, done %b",
-                         index, $realtime / 1.0e3, trim[index], cmp_en[index], done[index]);
+                $display("nephold_cal_reset_tb: case %0d first unknown at %.1f ns: trim %b, cmp_trim %b, cmp_short %b, cmp_en %b, done %b",
+                         index, $realtime / 1.0e3, trim[index], cmp_trim[index], cmp_short[index],
+                         cmp_en[index], done[index]);
             unknowns[index] = unknowns[index] + count;
         end
     end
@@ -142,7 +148,7 @@ module nephold_cal_reset_tb;
             $display("nephold_cal_reset_tb: case %0d, %0d unknown output bits", index, unknowns[index]);
             total = total + unknowns[index];
         end
-        $display("nephold_cal_reset_tb: %0d samples of 8 output bits per case", samples);
+        $display("nephold_cal_reset_tb: %0d samples of 15 output bits per case", samples);
         $display("reset_unknowns = %0d", total);
         $finish;
     end

@@ -10,7 +10,10 @@ module nephold_model #(
     input  real        sourcep,
     input  real        sourcen,
     input  real        offset,
+    input  real        cmp_offset,
     input  logic [5:0] trim,
+    input  logic [5:0] cmp_trim,
+    input  logic       cmp_short,
     input  logic       done,
     input  logic       cmp_en,
     output real        outp,
@@ -106,11 +109,19 @@ module nephold_model #(
         outn = follower(holdn - shift / 2.0) + noisen;
     endtask
 
+    // Comparator threshold at its inputs, with its own offset and trim
+    // Raising its code lowers the threshold. Its centring half unit raises the
+    // threshold while the inputs are shorted and lowers it afterwards.
+    function automatic real comparator_threshold(input logic [5:0] code, input logic shorted);
+        return cmp_offset - CMP_TRIM_STEP_V * ($itor(code) - 31.5 + (shorted ? -0.25 : 0.25));
+    endfunction
+
     // Comparator, strobed early in hold while enabled; its latch keeps the decision
+    // With its inputs shorted inside the block it sees no difference at all.
     always @(negedge clk) begin
         if (cmp_en) begin
             #(2.0 * STEP_PS);
-            dec <= (outp > outn);
+            dec <= ((cmp_short ? 0.0 : outp - outn) > comparator_threshold(cmp_trim, cmp_short));
         end
     end
 

@@ -6,33 +6,81 @@ module nephold_cal (
     input  logic       dec,
     input  logic       hold_cmp,
     output logic [5:0] trim,
+    output logic [5:0] cmp_trim,
+    output logic       cmp_short,
     output logic       cmp_en,
     output logic       done
 );
 
+    // Bits 1 and 0 of each search take the majority of three decisions, because
+    // one decision there is within the decision noise of the threshold.
+    localparam logic [5:0] VOTED = 6'b000011;
+
     logic [1:0] release_sync;
     logic [5:0] trial;
+    logic [1:0] votes;
+    logic [1:0] ones;
     logic       searching;
+    logic       voted;
+    logic       last_vote;
+    logic       clear_if_one;
+    logic       clear_if_zero;
+    logic [5:0] code;
+    logic [5:0] kept;
+    logic [5:0] cleared;
+    logic [5:0] next_code;
 
     // Enable the comparator for the search or the test input
     assign searching = release_sync[1] & ~done;
     assign cmp_en    = searching | hold_cmp;
 
-    // Synchronise the release, then search from bit 5 down
-    // A decision of 1 means outp is above outn, so the bit under trial is cleared.
-    // The next bit is set for trial on the same edge.
+    // Count the votes on the bit under trial
+    assign voted     = |(trial & VOTED);
+    assign last_vote = ~voted | (votes == 2'd2);
+
+    // Settle every outcome before dec arrives, so dec only selects
+    // A decision of 1 means outp is above outn (or, shorted, that the comparator
+    // leans to 1), so the bit under trial is cleared. The next bit is set for
+    // trial on the same edge.
+    assign clear_if_one  = ~voted | (ones != 2'd0);
+    assign clear_if_zero = voted & (ones == 2'd2);
+    assign code          = cmp_short ? cmp_trim : trim;
+    assign kept          = code | (trial >> 1);
+    assign cleared       = (code & ~trial) | (trial >> 1);
+    assign next_code     = (dec ? clear_if_one : clear_if_zero) ? cleared : kept;
+
+    // Synchronise the release, trim the comparator with its inputs shorted, then the lane
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             release_sync <= 2'b00;
             trial        <= 6'b100000;
+            votes        <= 2'd0;
+            ones         <= 2'd0;
             trim         <= 6'b100000;
+            cmp_trim     <= 6'b100000;
+            cmp_short    <= 1'b0;
             done         <= 1'b0;
         end else begin
             release_sync <= {release_sync[0], 1'b1};
+            if (release_sync == 2'b01)
+                cmp_short <= 1'b1;
             if (searching) begin
-                trim  <= (dec ? trim & ~trial : trim) | (trial >> 1);
-                trial <= trial >> 1;
-                done  <= trial[0];
+                if (!last_vote) begin
+                    votes <= votes + 2'd1;
+                    ones  <= ones + {1'b0, dec};
+                end else begin
+                    votes <= 2'd0;
+                    ones  <= 2'd0;
+                    if (cmp_short) begin
+                        cmp_trim  <= next_code;
+                        trial     <= trial[0] ? 6'b100000 : trial >> 1;
+                        cmp_short <= ~trial[0];
+                    end else begin
+                        trim  <= next_code;
+                        trial <= trial >> 1;
+                        done  <= trial[0];
+                    end
+                end
             end
         end
     end
