@@ -17,12 +17,14 @@ module nephold_cal (
     localparam logic [5:0] VOTED = 6'b000011;
 
     logic [1:0] release_sync;
+    logic       enable_search;
     logic [5:0] trial;
     logic [1:0] votes;
     logic [1:0] ones;
     logic       searching;
     logic       voted;
     logic       last_vote;
+    logic       finishing;
     logic       clear_if_one;
     logic       clear_if_zero;
     logic [5:0] code;
@@ -32,11 +34,12 @@ module nephold_cal (
 
     // Enable the comparator for the search or the test input
     assign searching = release_sync[1] & ~done;
-    assign cmp_en    = searching | hold_cmp;
+    assign cmp_en    = enable_search | hold_cmp;
 
     // Count the votes on the bit under trial
     assign voted     = |(trial & VOTED);
     assign last_vote = ~voted | (votes == 2'd2);
+    assign finishing = searching & last_vote & ~cmp_short & trial[0];
 
     // Settle every outcome before dec arrives, so dec only selects
     // A decision of 1 means outp is above outn (or, shorted, that the comparator
@@ -83,6 +86,16 @@ module nephold_cal (
                 end
             end
         end
+    end
+
+    // Copy searching into a flop of its own for the enable output
+    // The enable must settle within the 2 ns that the port leaves, and done's flop,
+    // loaded by the whole search, took 0.96 ns to switch at the slow corner.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            enable_search <= 1'b0;
+        else
+            enable_search <= release_sync[0] & ~done & ~finishing;
     end
 
 endmodule
