@@ -1,20 +1,24 @@
-"""Offset before and after trim, calibration clocks and idle strobes from the offset bench."""
+"""Offset before and after trim, at the decision and at the outputs, calibration clocks and idle strobes."""
 import math
 import os
 import sys
+
+import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
 PERIOD = 4e-9
 RELEASE = 125e-9
-HOLD_CMP_RISE = 192e-9
+HOLD_CMP_RISE = 232e-9
 BEFORE_FIRST_CLOCK = 4
 BEFORE_LEVELS = 25
-AFTER_FIRST_CLOCK = 49
+AFTER_FIRST_CLOCK = 59
 AFTER_LEVELS = 61
 IDLE_CLOCKS = 4
 READ_BEFORE_TRACK = 100e-12
+# idle clocks whose held outputs give the output offset, after the centring cell has settled
+OUTPUT_CLOCKS = (54, 55, 56)
 
 
 def ramp_balance(levels, decisions):
@@ -33,8 +37,27 @@ def ramp_decisions(time, wave, vdd, first_clock, count):
     return measure.sample_at(time, wave["dec"], instants) > vdd / 2
 
 
+def held_outputs(time, wave, clocks):
+    """Differential output held in each clock, read just before the next track."""
+    instants = [(clock + 1) * PERIOD - READ_BEFORE_TRACK for clock in clocks]
+    return measure.sample_at(time, wave["outp"] - wave["outn"], instants)
+
+
+def output_offset(idle_outputs, ramp_levels, ramp_outputs):
+    """Mean idle output referred to the input through the gain fitted on the ramp."""
+    levels = np.asarray(ramp_levels, dtype=float)
+    outputs = np.asarray(ramp_outputs, dtype=float)
+    if len(levels) < 3 or np.ptp(levels) <= 0:
+        raise measure.MeasureError("the ramp has too few levels for a gain")
+    gain, _ = np.polyfit(levels, outputs, 1)
+    if not 0.5 < gain < 1.2:
+        raise measure.MeasureError(f"the outputs follow the ramp with a gain of {gain:.3f}")
+    return float(np.mean(idle_outputs)) / gain, float(gain)
+
+
 def analyse(time, wave, vdd):
-    """Return offset before trim, cal_clocks, idle_strobes and offset after trim, in volts."""
+    """Return offset before trim, cal_clocks, idle_strobes, offset after trim at the decision
+    and at the outputs, in volts, and the follower gain."""
     before_levels = [-24e-3 + 2e-3 * index for index in range(BEFORE_LEVELS)]
     before = -ramp_balance(before_levels, ramp_decisions(time, wave, vdd, BEFORE_FIRST_CLOCK, BEFORE_LEVELS))
 
@@ -48,20 +71,34 @@ def analyse(time, wave, vdd):
 
     after_levels = [-6e-3 + 0.2e-3 * index for index in range(AFTER_LEVELS)]
     after = -ramp_balance(after_levels, ramp_decisions(time, wave, vdd, AFTER_FIRST_CLOCK, AFTER_LEVELS))
-    return before, cal_clocks, idle, after
+
+    # held outputs in the idle clocks, against the ramp's own levels
+    if OUTPUT_CLOCKS[0] * PERIOD < done_at or (OUTPUT_CLOCKS[-1] + 1) * PERIOD > HOLD_CMP_RISE:
+        raise measure.MeasureError("the output offset's clocks are not idle")
+    ramp_clocks = range(AFTER_FIRST_CLOCK, AFTER_FIRST_CLOCK + AFTER_LEVELS)
+    ramp_read = held_outputs(time, wave, ramp_clocks)
+    ramp_levels = measure.sample_at(time, wave["ramp"], [(clock + 1) * PERIOD - READ_BEFORE_TRACK
+                                                        for clock in ramp_clocks])
+    if np.max(np.abs(ramp_levels - after_levels)) > 1e-6:
+        raise measure.MeasureError("the ramp in the record is not the one expected")
+    output, gain = output_offset(held_outputs(time, wave, OUTPUT_CLOCKS), after_levels, ramp_read)
+    return before, cal_clocks, idle, after, output, gain
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
     time, wave = measure.load_wrdata(os.path.join(folder, "offset.txt"),
-                                     ["dec", "done", "strobe", "differential"])
-    before, cal_clocks, idle, offset = analyse(time, wave, vdd)
+                                     ["dec", "done", "strobe", "ramp", "outp", "outn"])
+    before, cal_clocks, idle, offset, output, gain = analyse(time, wave, vdd)
     print(f"offset_before_mv = {before * 1e3:.2f}")
     print(f"cal_clocks = {cal_clocks}")
     print(f"idle_strobes = {idle}")
     print(f"offset_after_mv = {abs(offset) * 1e3:.3f}")
     print(f"offset_after_signed_mv = {offset * 1e3:.3f}")
+    print(f"output_offset_mv = {abs(output) * 1e3:.3f}")
+    print(f"output_offset_signed_mv = {output * 1e3:.3f}")
+    print(f"follower_gain = {gain:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,75 @@
+"""Offsets after calibration at one temperature and a move to the other end of the range."""
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+import offset_post  # noqa: E402
+
+PERIOD = 4e-9
+RELEASE = 125e-9
+READ_BEFORE_TRACK = 100e-12
+# calibration record: idle clocks after done at the first temperature
+CALIBRATED_CLOCKS = (54, 55, 56)
+# second record: idle clocks, then hold_cmp high from 56 ns and the ramp from clock 15
+IDLE_CLOCKS = (10, 11, 12)
+RAMP_FIRST_CLOCK = 15
+RAMP_LEVELS = 61
+
+
+def read_instants(clocks):
+    return [(clock + 1) * PERIOD - READ_BEFORE_TRACK for clock in clocks]
+
+
+def analyse(calibration, second, vdd):
+    """Calibration clocks, output offset before the move, and the decision and output
+    offsets after it, in volts, with the follower gain after the move."""
+    time, wave = calibration
+    done_at = measure.first_rise(time, wave["done"], vdd / 2, after=RELEASE)
+    if done_at is None:
+        raise measure.MeasureError("done never rose in the calibration")
+    if CALIBRATED_CLOCKS[0] * PERIOD < done_at:
+        raise measure.MeasureError("calibration ended after the clocks read for its output")
+    cal_clocks = math.ceil((done_at - RELEASE) / PERIOD)
+    calibrated = measure.sample_at(time, wave["outp"] - wave["outn"], read_instants(CALIBRATED_CLOCKS))
+
+    time, wave = second
+    levels = [-6e-3 + 0.2e-3 * index for index in range(RAMP_LEVELS)]
+    ramp_clocks = range(RAMP_FIRST_CLOCK, RAMP_FIRST_CLOCK + RAMP_LEVELS)
+    ramp_read = measure.sample_at(time, wave["ramp"], read_instants(ramp_clocks))
+    if np.max(np.abs(ramp_read - levels)) > 1e-6:
+        raise measure.MeasureError("the ramp in the record is not the one expected")
+    decisions = measure.sample_at(time, wave["dec"], read_instants(ramp_clocks)) > vdd / 2
+    decision = -offset_post.ramp_balance(levels, decisions)
+    outputs = measure.sample_at(time, wave["outp"] - wave["outn"], read_instants(ramp_clocks))
+    idle = measure.sample_at(time, wave["outp"] - wave["outn"], read_instants(IDLE_CLOCKS))
+    output, gain = offset_post.output_offset(idle, levels, outputs)
+    return cal_clocks, float(np.mean(calibrated)) / gain, decision, output, gain
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    calibration = measure.load_wrdata(os.path.join(folder, "drift_calibration.txt"),
+                                      ["done", "outp", "outn"])
+    second = measure.load_wrdata(os.path.join(folder, "drift.txt"),
+                                 ["dec", "strobe", "ramp", "outp", "outn"])
+    cal_clocks, before, decision, output, gain = analyse(calibration, second, vdd)
+    print(f"drift_cal_clocks = {cal_clocks}")
+    print(f"drift_output_before_signed_mv = {before * 1e3:.3f}")
+    print(f"drift_offset_mv = {abs(decision) * 1e3:.3f}")
+    print(f"drift_offset_signed_mv = {decision * 1e3:.3f}")
+    print(f"drift_output_offset_mv = {abs(output) * 1e3:.3f}")
+    print(f"drift_output_offset_signed_mv = {output * 1e3:.3f}")
+    print(f"drift_follower_gain = {gain:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, KeyError, ValueError) as error:
+        print(f"drift_post: error: {error}")
+        sys.exit(1)
