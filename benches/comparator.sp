@@ -17,7 +17,7 @@ xfollowern holdn outn nbias vdd vss nephold_follower
 xloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 xcomparator outp outn strobe dec cmp_en short short_b ctrim5 ctrim4 ctrim3 ctrim2 ctrim1 ctrim0
-+ ctrimb5 ctrimb4 ctrimb3 ctrimb2 ctrimb1 ctrimb0 nbias vdd vss nephold_comparator
++ ctrimb5 ctrimb4 ctrimb3 ctrimb2 ctrimb1 ctrimb0 pbias vdd vss nephold_comparator
 
 * strobe in hold, as the clock block drives it
 vstrobe strobe 0 pulse(0 {vdd} 2.3n 60p 60p 1.6n {period})

@@ -37,5 +37,8 @@ save v(xdut.dec) v(done) v(xdut.strobe) v(ramp) v(outp) v(outn) v(noisewindow)
 tran 10p 480n 0 10p
 meas tran decision_noise max v(noisewindow)
 wrdata offset.txt v(xdut.dec) v(done) v(xdut.strobe) v(ramp) v(outp) v(outn)
+
+* report the run's CPU time, which CI's budget for this bench holds
+rusage totaltime
 .endc
 .end

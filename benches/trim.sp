@@ -8,7 +8,7 @@ vholdn holdn 0 {vcm - vin/2}
 xbias ibias nbias pbias vdd vss nephold_bias
 xfollowerp holdp outp nbias vdd vss nephold_follower
 xfollowern holdn outn nbias vdd vss nephold_follower
-xcomparator outp outn strobe dec vss vss vdd vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd nbias vdd vss
+xcomparator outp outn strobe dec vss vss vdd vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd pbias vdd vss
 + nephold_comparator
 vstrobe strobe 0 0
 xloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1

@@ -1,6 +1,6 @@
 * nephold comparator
 .subckt nephold_comparator inp inn strobe dec cmp_en short short_b
-+ ctrim5 ctrim4 ctrim3 ctrim2 ctrim1 ctrim0 ctrimb5 ctrimb4 ctrimb3 ctrimb2 ctrimb1 ctrimb0 nbias vdd vss
++ ctrim5 ctrim4 ctrim3 ctrim2 ctrim1 ctrim0 ctrimb5 ctrimb4 ctrimb3 ctrimb2 ctrimb1 ctrimb0 pbias vdd vss
 
 * select the inputs
 * While short is high both gates take inp, so the comparator's own offset can be trimmed
@@ -63,79 +63,76 @@ XMsr_load_b vss dec_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.
 XMsr_tie_set sr_set set_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum, only charges the stack node
 XMsr_tie_clear sr_clear clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ mirror of XMsr_tie_set
 
-* reference the trim while enabled
-XMtref_n tref_en nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ 3/16 of ibias, 9.4 uA
-XMtref_en tref cmp_en tref_en vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ opens the reference while idle
-XMtref_d tref tref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=8 as=1.45 ad=1.16 ps=12.9 pd=10.32 $ eight units in fingers, close enough for a reference
-XMtref_up tref cmp_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ pulls the source gates to vdd while idle
-
-* binary trim sources, 1.17 uA units
-* Each bit repeats one unit device, because the kit's models bin and shift the threshold
-* by total width, which left a 32-finger device 4 % short of 32 single fingers.
-XMts5_0 ts5 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts5_1 ts5 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts5_2 ts5 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts5_3 ts5 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts5_4 ts5 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts5_5 ts5 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts5_6 ts5 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts5_7 ts5 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts5_8 ts5 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts5_9 ts5 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts5_10 ts5 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts5_11 ts5 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts5_12 ts5 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts5_13 ts5 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts5_14 ts5 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts5_15 ts5 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts5_16 ts5 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts5_17 ts5 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts5_18 ts5 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts5_19 ts5 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts5_20 ts5 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts5_21 ts5 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts5_22 ts5 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts5_23 ts5 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts5_24 ts5 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts5_25 ts5 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts5_26 ts5 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts5_27 ts5 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts5_28 ts5 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts5_29 ts5 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts5_30 ts5 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts5_31 ts5 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts4_0 ts4 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts4_1 ts4 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts4_2 ts4 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts4_3 ts4 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts4_4 ts4 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts4_5 ts4 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts4_6 ts4 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts4_7 ts4 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts4_8 ts4 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts4_9 ts4 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts4_10 ts4 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts4_11 ts4 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts4_12 ts4 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts4_13 ts4 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts4_14 ts4 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts4_15 ts4 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts3_0 ts3 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts3_1 ts3 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts3_2 ts3 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts3_3 ts3 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts3_4 ts3 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts3_5 ts3 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts3_6 ts3 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts3_7 ts3 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts2_0 ts2 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts2_1 ts2 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts2_2 ts2 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts2_3 ts2 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts1_0 ts1 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts1_1 ts1 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMts0_0 ts0 tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMtsh tsh tref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ half unit for centring
+* binary trim sources, 0.7 uA units from the DAC's reference
+* The 1/2 units hang on the trim DAC's pbias, so they are settled whenever the comparator is
+* enabled. A reference of the comparator's own, switched on with cmp_en, took over 100 ns to
+* pull the unit gates down, longer than the comparator's search. Each bit repeats one unit
+* device, because the kit's models bin and shift the threshold by total width, which left a
+* 32-finger device 4 % short of 32 single fingers.
+XMts5_0 ts5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts5_1 ts5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts5_2 ts5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts5_3 ts5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts5_4 ts5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts5_5 ts5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts5_6 ts5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts5_7 ts5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts5_8 ts5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts5_9 ts5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts5_10 ts5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts5_11 ts5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts5_12 ts5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts5_13 ts5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts5_14 ts5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts5_15 ts5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts5_16 ts5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts5_17 ts5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts5_18 ts5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts5_19 ts5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts5_20 ts5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts5_21 ts5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts5_22 ts5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts5_23 ts5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts5_24 ts5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts5_25 ts5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts5_26 ts5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts5_27 ts5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts5_28 ts5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts5_29 ts5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts5_30 ts5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts5_31 ts5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts4_0 ts4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts4_1 ts4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts4_2 ts4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts4_3 ts4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts4_4 ts4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts4_5 ts4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts4_6 ts4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts4_7 ts4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts4_8 ts4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts4_9 ts4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts4_10 ts4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts4_11 ts4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts4_12 ts4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts4_13 ts4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts4_14 ts4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts4_15 ts4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts3_0 ts3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts3_1 ts3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts3_2 ts3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts3_3 ts3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts3_4 ts3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts3_5 ts3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts3_6 ts3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts3_7 ts3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts2_0 ts2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts2_1 ts2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts2_2 ts2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts2_3 ts2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts1_0 ts1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts1_1 ts1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMts0_0 ts0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMtsh tsh pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ half unit for centring
 
 * steer the trim, a set bit sends its current toward xb
 * Current into xb lowers the threshold, so a higher code makes a decision of 1 more likely,
@@ -159,11 +156,14 @@ XMtbh tsh short ib vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.1
 
 * pass the trim only while strobed
 * Between strobes the trim current is sunk to ground, so xa and xb reset to ground
-* whatever the code, and ia and ib start each strobe from ground with them.
+* whatever the code, and ia and ib start each strobe from ground with them. While the
+* comparator is disabled the sink is open as well, so the sources carry no current.
 XMpass_a ia strobe xa vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ small drain on xa
 XMpass_b ib strobe xb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matches XMpass_a
-XMsink_a ia strobe_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 100 uA at about 0.2 V
-XMsink_b ib strobe_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matches XMsink_a
+XMsink_a ia strobe_b sink_a vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ stacked, 80 uA at about 0.2 V
+XMsink_b ib strobe_b sink_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matches XMsink_a
+XMsinken_a sink_a cmp_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ same as XMsink_a
+XMsinken_b sink_b cmp_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matches XMsinken_a
 
 * add wire estimates
 Cwire_xa xa vss 2f
@@ -174,7 +174,6 @@ Cwire_strobe_b strobe_b vss 3f
 Cwire_dec dec vss 3f
 Cwire_gp gp vss 3f
 Cwire_gn gn vss 3f
-Cwire_tref tref vss 2f
 Cwire_ia ia vss 2f
 Cwire_ib ib vss 2f
 

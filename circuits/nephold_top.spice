@@ -19,7 +19,7 @@ xbias ibias nbias pbias vdd vss nephold_bias
 
 * offset search
 xcomparator outp outn strobe dec cmp_en short short_b ctrim5 ctrim4 ctrim3 ctrim2 ctrim1 ctrim0
-+ ctrimb5 ctrimb4 ctrimb3 ctrimb2 ctrimb1 ctrimb0 nbias vdd vss nephold_comparator
++ ctrimb5 ctrimb4 ctrimb3 ctrimb2 ctrimb1 ctrimb0 pbias vdd vss nephold_comparator
 xcal clk rst_n dec hold_cmp trim5 trim4 trim3 trim2 trim1 trim0 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0
 + ctrim5 ctrim4 ctrim3 ctrim2 ctrim1 ctrim0 ctrimb5 ctrimb4 ctrimb3 ctrimb2 ctrimb1 ctrimb0 short short_b
 + cmp_en done done_b vdd vss nephold_cal_io

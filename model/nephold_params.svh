@@ -22,6 +22,6 @@ localparam real FOLLOWER_5 = -8.245834873e-02;
 localparam real TRIM_STEP_V = 1.663451909e-03;
 localparam real NOISE_RMS_V = 2.055172252e-04;
 // Added by hand until benches/model.py writes it: the comparator trim step at
-// its inputs, 0.508 mV at the hold nodes times the follower gain of 0.932
-// (comparator bench at tt).
-localparam real CMP_TRIM_STEP_V = 4.735e-04;
+// its inputs, 0.4985 mV at the hold nodes times the follower gain of 0.9322
+// (signoff sim of the comparator bench at tt).
+localparam real CMP_TRIM_STEP_V = 4.647e-04;
