@@ -13,7 +13,7 @@ PERIOD = 4e-9
 RELEASE = 125e-9
 READ_BEFORE_TRACK = 100e-12
 # calibration record: idle clocks after done at the first temperature
-CALIBRATED_CLOCKS = (54, 55, 56)
+CALIBRATED_CLOCKS = (50, 51, 52)
 # second record: idle clocks, then hold_cmp high from 56 ns and the ramp from clock 15
 IDLE_CLOCKS = (10, 11, 12)
 RAMP_FIRST_CLOCK = 15

@@ -89,9 +89,9 @@ module nephold_cal_tb;
         .dec        (dec)
     );
 
-    // Turn the first of three votes on a voted bit into a wrong decision, which
-    // the majority must outvote
-    assign dec_seen = dec ^ (flipping & |(logic_under_test.trial & 6'b000011)
+    // Turn the first of three votes on the voted bit 0 into a wrong decision,
+    // which the majority must outvote
+    assign dec_seen = dec ^ (flipping & |(logic_under_test.trial & 6'b000001)
                                      & (logic_under_test.votes == 2'd0));
 
     // Clock high for track

@@ -2,9 +2,9 @@ Nephold offset before and after trim
 .include $ROOT/benches/harness.inc
 
 * shorted inputs at 1.0 V plus a bench differential ramp
-* In reset, clocks 4 to 28 step from -24 mV by 2 mV a clock. After calibration, clocks 59 to 119
+* In reset, clocks 4 to 28 step from -24 mV by 2 mV a clock. After calibration, clocks 55 to 115
 * step from -6 mV by 0.2 mV a clock. Each level changes 0.5 ns into track.
-.param before_start=16.5n before_end=124.5n after_start=236.5n
+.param before_start=16.5n before_end=124.5n after_start=220.5n
 bramp ramp 0 v={time < before_end
 + ? -24m + 2m*min(max(floor((time - before_start)/period), 0), 24)
 + : (time < after_start ? 0 : -6m + 0.2m*floor((time - after_start)/period))}
@@ -16,7 +16,7 @@ bramp ramp 0 v={time < before_end
 * nodes sized by the comparator bench to its largest input-referred noise over the corners.
 * The values change 3 ps after the ramp's levels, off the clock's breakpoints.
 .param noise=1 lane_noise=0.225m comparator_noise=1.23u
-.param noise_start=125n noise_end=214.5n
+.param noise_start=125n noise_end=198.5n
 vlanenoise lanenoise 0 dc 0 trrandom(2 {period} 0.503n 1 0)
 vcomparatornoise comparatornoise 0 dc 0 trrandom(2 {period} 0.503n 1 0)
 bnoisewindow noisewindow 0 v={noise*(time > noise_start)*(time < noise_end)}
@@ -28,13 +28,13 @@ esourcen sourcen 0 vol={vcm - v(differential)/2}
 
 * comparator strobed in reset, idle after calibration, strobed again for the last ramp
 vreset rst_n 0 pwl(0 0 {trelease} 0 {trelease+edge} {vdd})
-vholdcmp hold_cmp 0 pwl(0 {vdd} 124.5n {vdd} {124.5n+edge} 0 232n 0 {232n+edge} {vdd})
+vholdcmp hold_cmp 0 pwl(0 {vdd} 124.5n {vdd} {124.5n+edge} 0 216n 0 {216n+edge} {vdd})
 
 .control
 set num_threads=1
 
 save v(xdut.dec) v(done) v(xdut.strobe) v(ramp) v(outp) v(outn) v(noisewindow)
-tran 10p 480n 0 10p
+tran 10p 464n 0 10p
 meas tran decision_noise max v(noisewindow)
 wrdata offset.txt v(xdut.dec) v(done) v(xdut.strobe) v(ramp) v(outp) v(outn)
 

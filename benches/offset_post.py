@@ -10,15 +10,15 @@ import measure  # noqa: E402
 
 PERIOD = 4e-9
 RELEASE = 125e-9
-HOLD_CMP_RISE = 232e-9
+HOLD_CMP_RISE = 216e-9
 BEFORE_FIRST_CLOCK = 4
 BEFORE_LEVELS = 25
-AFTER_FIRST_CLOCK = 59
+AFTER_FIRST_CLOCK = 55
 AFTER_LEVELS = 61
 IDLE_CLOCKS = 4
 READ_BEFORE_TRACK = 100e-12
 # idle clocks whose held outputs give the output offset, after the centring cell has settled
-OUTPUT_CLOCKS = (54, 55, 56)
+OUTPUT_CLOCKS = (50, 51, 52)
 
 
 def ramp_balance(levels, decisions):
