@@ -21,6 +21,13 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Lowering the follower's Vgs for more sink headroom needs more width or less current, and both slow its output. At ss_hot the hold node needs about 1 ns of the 2 ns track phase, and what the follower has not settled by the end of track is copied into the hold node through Cgs. Three attempts (an 800 µm follower with 0.75 µm sinks, an 800 µm follower with the old sinks, and a 600 µm follower at 0.8 times the current) reached 0.237 to 0.241 V at ss_cold but lost 0.9 dB of SFDR at tt or 12 dB at ss_hot, so the follower is unchanged.
 - From a dead supply, pbias started at vdd, because about 800 µm² of DAC gates held it there, and the 29 µA reference needed 200 ns to pull it down. The reference now runs at 117 µA into sixteen DAC units, and the bias settles in about 100 ns (startup bench).
 
+- The comparator's trim was first weighted by width, 1 to 32 one-micrometre fingers of pfet_01v8 at L = 2 µm in one device a bit. Its step from code 31 to 32 ran the wrong way by 0.5 mV at tt, because the kit's models bin and shift the threshold by total width, which left the 32-finger bit 4 % short of 32 units. Each bit now repeats one unit device.
+- A pfet_01v8 of 4 µm in fingers at L = 1 to 4 µm, and an nfet_01v8_lvt of 4 µm in two fingers at ff, fall in model bins whose saturation velocity or channel-length modulation turns negative, and ngspice stops on the parameter check. Bit 2 of the comparator's trim is two devices, and the input-select switches are single fingers or 4 µm fingers.
+- The comparator's trim current first flowed into xa and xb between strobes as well, through the reset devices. At full code it held one node 40 mV above the other at each strobe and the transfer was not monotonic (code 31 at +7.4 mV and code 32 at −4.6 mV at tt). The current is now sunk to ground between strobes and passed to xa and xb only while strobed.
+- With 4 µm input-select switches (about 300 Ω), the code found with the inputs shorted left up to 1.9 mV at the decision at ss_hot over 8 seeds, because kickback through mismatched switches differs between the shorted and the normal selection. Switches of 16 µm (62 Ω at tt) leave at most 0.42 mV (comparator alone, 8 seeds at tt and at ss_hot).
+- The comparator's first trim reference was its own, a mirror of ibias switched on with cmp_en. Its 64 unit gates took over 100 ns to come down from vdd, longer than the comparator's search, so in the whole circuit the search ran without trim current, drove the code to 0 and left the outputs 10.6 mV off (offset bench at tt, seed 2). The units now hang on the trim DAC's pbias, which is settled whenever the comparator is enabled, and their sink opens while it is idle.
+- Each unit of the comparator's trim draws 0.7 µA from pbias. Units of 1.3/1.5 µm gave a step of 0.82 mV at tt, coarser than the comparator's own noise, and units of 1/2 µm give 0.50 mV (0.39 mV at ff_cold, 0.68 mV at ss_hot) with a reach of 12 to 21 mV on each side.
+- Three attempts to make the trim step flat over temperature fed the DAC's pbias diode from a loop that holds the gate-source voltage of an nfet_01v8_lvt across res_high_po, whose current falls with temperature as the follower's gm does (trim bench at ss, 0 and 85 °C, against 1.49 and 2.00 mV, a ratio of 1.34). With 86 % of the reference from a 100 µm device at 20 µA and a 540 µm output mirror, the step went from 1.66 to 2.00 mV (1.20). With the device at 400 µm, the output mirror's ratio drifted by 11 % between 0 and 85 °C through DIBL, because its drain sat 0.5 V lower than the loop's, and the reference fell to 80 µA (range 34.6 mV at ss_cold). At L = 4 µm the step went from 1.81 to 1.98 mV (1.09), but its output mirror is 1600/4 µm, about 6400 µm² and 55 pF of gate, almost twice the core's area, and cannot start within the 125 ns that the bias is given. The reference must put at least 117 µA into the DAC's diode to pull its 800 µm² of gate down in time, and a gate-source reference that supplies that much in weak inversion needs this area. The DAC keeps its ibias mirror, and the comparator's trim now keeps most of the offset out of the lane's code, so the lane's code cancels only the lane's own offset.
 ## Layout
 
 - Magic couples first metal at 0.25 µm spacing by 88 aF/µm and li at 0.31 µm by 57 aF/µm, so switch fingers at the standard pitch put about 3.5 fF from input to hold, about −50 dB on 1 pF. The switch strips are 0.63 µm wide, with a grounded li and first-metal strip over each gate, which leaves 0.106 fF from inp to holdp and −80 dB of extracted feedthrough.
@@ -49,6 +56,12 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - At ff, 85 °C and 1.71 V (a crossing of the ranges) the noise deck was voided, because one keeper correction left the boosted gates 36 mV from the transient. Junction leakage from the boosted node grows steeply with voltage when hot, so a single linear step falls short. The deck repeats the correction four times (1.0 mV left), and the case is a row of its own.
 - In track the switch wells float at about 0.16 V on their resistors, while the operating point left them at ground. The noise deck lifts them with noiseless current sources and checks them against the transient, and the feedthrough deck checks that they are grounded in hold.
 
+- A seeded trrandom source that changes on the 10 ps grid collided with a strobe edge of the pulse source and stopped the transient with a time step of 1.25e-23 s. The noise sources change 3 ps off the grid.
+- In a B-source, `floor(time/{60*period})` stayed at 0 over the whole record, while `floor(time*{1/(60*period)})` steps as meant. The comparator bench writes the division as a product.
+- `alter @source_$name[pwl] = [...]` with the source's name built from a control variable left the source unchanged without an error. `alter source_$name pwl = [...]` works.
+- The comparator's noise at first held each device's drain noise at its gm averaged over the decision, from the strobe's rise on. It read 0.68 mV at the hold nodes at tt, because the latch devices' noise then entered while they were still off and their nodes most sensitive. The bench now takes each device's gm(t) over one noiseless period and repeats it (0.41 mV at tt).
+- A noise run of the comparator alone costs about 13 min of CPU, mostly in the 10 ps noise steps, and the bisections first took as long again with two strobes each. They now read the first strobe (0.14 mV from the second at tt).
+- `signoff sim` of the offset bench at tt without `--samples` runs all 20 seeds and the nominal deck as well, and takes no `--samples 1`. Take two samples for a single look.
 ## Model, logic and flow
 
 - The model's first sampling block ran on the clock's falling edge while the stepping loop, at the same instant, had already written the hold value, so every sample took the previous one plus its pedestal and the record lost the sine. The stepping loop now samples itself on the first step after the clock falls.
@@ -60,6 +73,8 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - The self-checking testbench took 2 min 5 s at the model's 2 ps step. It steps at 20 ps, which is exact for its constant sources, and takes 13 s.
 - The first committed parameter file came from a run of the model bench by hand, outside signoff, whose ngspice lacked the kit's spinit (`ngbehavior=hsa`), and its trim step read 1.787 mV where signoff's runs read 1.663 mV. The file is now the model bench's own output at tt under signoff, and `make model-params` remakes it.
 
+- With the comparator's search and the votes added, done's flop drove cmp_en through two gates with −0.040 ns of setup slack at the slow corner, because its output carries the whole search's enables (0.96 ns from clock to output). A flop of its own now holds the search's enable for cmp_en (0.116 ns).
+- Votes on bits 1 and 0 of both searches put done 22 clocks after the release, past clock 51, where the sfdr bench's sine starts. Only bit 0 of each search is voted now, and done rises 18 clocks after the release.
 ## Datasheet
 
 - The trim deck's loop over all 64 codes first kept its counter in a `let` vector, which the next `op` left behind in the old plot, so the loop stopped after one code with an error. The counter is a control variable, as in the other loops of the deck.
