@@ -28,7 +28,7 @@ vsecond second 0 0
 bramp ramp 0 v={v(second) * (time < ramp_start ? 0 : -6m + 0.2m*floor((time - ramp_start)/period))}
 
 * decision noise during calibration, as in the offset bench
-.param noise=1 lane_noise=0.225m comparator_noise=1.23u
+.param noise=1 lane_noise=0.225m comparator_noise=1.44u
 .param noise_start=125n noise_end=198.5n
 vlanenoise lanenoise 0 dc 0 trrandom(2 {period} 0.503n 1 0)
 vcomparatornoise comparatornoise 0 dc 0 trrandom(2 {period} 0.503n 1 0)

@@ -15,7 +15,7 @@ bramp ramp 0 v={time < before_end
 * over the follower gain there, and the comparator's is a current between its integrating
 * nodes sized by the comparator bench to its largest input-referred noise over the corners.
 * The values change 3 ps after the ramp's levels, off the clock's breakpoints.
-.param noise=1 lane_noise=0.225m comparator_noise=1.23u
+.param noise=1 lane_noise=0.225m comparator_noise=1.44u
 .param noise_start=125n noise_end=198.5n
 vlanenoise lanenoise 0 dc 0 trrandom(2 {period} 0.503n 1 0)
 vcomparatornoise comparatornoise 0 dc 0 trrandom(2 {period} 0.503n 1 0)
