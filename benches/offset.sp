@@ -12,8 +12,9 @@ bramp ramp 0 v={time < before_end
 * decision noise during calibration, off with noise=0
 * Each clock draws a fresh input-referred lane noise and a fresh comparator noise, both
 * gaussian and seeded. The lane's is the .noise estimate at ss_hot (212.6 uV at the outputs)
-* over the follower gain there, and the comparator's is a current between its integrating
-* nodes sized by the comparator bench to its largest input-referred noise over the corners.
+* over the follower gain there. The comparator's is a current between its integrating nodes,
+* the largest that the comparator bench reads over the corners (1.44 uA at ff_cold), which
+* errs high at the others.
 * The values change 3 ps after the ramp's levels, off the clock's breakpoints.
 .param noise=1 lane_noise=0.225m comparator_noise=1.44u
 .param noise_start=125n noise_end=198.5n
@@ -37,8 +38,5 @@ save v(xdut.dec) v(done) v(xdut.strobe) v(ramp) v(outp) v(outn) v(noisewindow)
 tran 10p 464n 0 10p
 meas tran decision_noise max v(noisewindow)
 wrdata offset.txt v(xdut.dec) v(done) v(xdut.strobe) v(ramp) v(outp) v(outn)
-
-* report the run's CPU time, which CI's budget for this bench holds
-rusage totaltime
 .endc
 .end

@@ -101,7 +101,7 @@ The block does not short its inputs during calibration. You must hold vinp and v
 
 ## Operation
 
-The clock tracks while high and holds while low, so the falling edge is the sampling instant. phi_b rises 150 to 230 ps after the switch gate falls and falls with the next rising edge, so the well is grounded only while the switch is off. After rst_n is released, the logic synchronises the release in two clocks and then decides bits 5 to 0, one comparator decision per clock. A decision of 1 (outp above outn) clears the bit under trial. Done rises 8 clocks after the release. A half-unit centring cell is steered to outn during the search and to outp once done is high, which centres the residual within half a step. In reset the code is 32. While rst_n is low and after done, the comparator is strobed only if hold_cmp is high.
+The clock tracks while high and holds while low, so the falling edge is the sampling instant. phi_b rises 150 to 230 ps after the switch gate falls and falls with the next rising edge, so the well is grounded only while the switch is off. After rst_n is released, the logic synchronises the release in two clocks and then runs two searches of bits 5 to 0, one comparator decision per clock. The first trims the comparator's own offset with a 6-bit current DAC inside the comparator, while both of its gates are switched to outp, so the lane's offset is out of the loop. The second trims the lane with the comparator trimmed. In each search a decision of 1 (outp above outn, or with the inputs shorted, a comparator leaning to 1) clears the bit under trial, and bit 0 takes the majority of three decisions. Done rises 18 clocks after the release. A half-unit centring cell in each DAC, steered one way during its search and the other way after it, centres each residual within half a step. In reset both codes are 32. While rst_n is low and after done, the comparator is strobed only if hold_cmp is high.
 
 ## Layout of the repository
 
