@@ -21,3 +21,7 @@ localparam real FOLLOWER_4 = 3.624402263e-02;
 localparam real FOLLOWER_5 = -9.529882252e-02;
 localparam real TRIM_STEP_V = 1.649271189e-03;
 localparam real NOISE_RMS_V = 1.964972234e-04;
+// Added by hand until benches/model.py writes it: the comparator trim step at
+// its inputs, 0.4985 mV at the hold nodes times the follower gain of 0.9322
+// (signoff sim of the comparator bench at tt).
+localparam real CMP_TRIM_STEP_V = 4.647e-04;
