@@ -12,7 +12,7 @@ XMsel_nn gn short_b inn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 as=3.48
 XMsel_np gn short inp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 as=3.48 ad=2.32 ps=25.74 pd=17.16 $ matches XMsel_pp
 
 * invert strobe
-XMstrobe_p strobe_b strobe vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ reset starts 0.13 ns after strobe falls at ss_cold, not critical
+XMstrobe_p strobe_b strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ slow rise of strobe_b, which kicked the latch outputs below ground at 3 um; reset is not critical
 XMstrobe_n strobe_b strobe vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ pulls the tail and reset gates (about 60 fF) down 36 ps after strobe at ss_cold
 
 * integrate input
@@ -29,8 +29,8 @@ XMlatch_nb outb outa vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 as=1.74
 * reset to ground
 XMreset_xa xa strobe_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ node below 10 mV 1.3 ns after strobe falls at ss_cold, small drain on the node
 XMreset_xb xb strobe_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ matches XMreset_xa
-XMreset_oa outa strobe_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ node below 10 mV 1.0 ns after strobe falls at ss_cold
-XMreset_ob outb strobe_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ matches XMreset_oa
+XMreset_oa outa strobe_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ holds the losing output as the winner resets
+XMreset_ob outb strobe_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matches XMreset_oa
 
 * buffer latch outputs
 * The losing output rises with the winner to about 0.7 V before it falls back, so the
@@ -54,8 +54,8 @@ XMsr_nq dec_b dec sr_clear vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 a
 XMsr_nclear sr_clear clear_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ mirror of XMsr_nset
 
 * load the latch outputs
-XMsr_load vss dec vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ about 8 fF of gate, holds the kick from dec_b to 0.1 V at tt
-XMsr_load_b vss dec_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matches XMsr_load
+XMsr_load vss dec vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ about 16 fF of gate, holds the kick from dec_b within 60 mV of vdd at ff_cold
+XMsr_load_b vss dec_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matches XMsr_load
 
 * tie the stack nodes high while set or clear is asserted
 * Left floating, the middle of each pull-down took the channel charge of the lower
@@ -164,6 +164,14 @@ XMsink_a ia strobe_b sink_a vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 
 XMsink_b ib strobe_b sink_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matches XMsink_a
 XMsinken_a sink_a cmp_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ same as XMsink_a
 XMsinken_b sink_b cmp_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matches XMsinken_a
+
+* hold the weak nodes with gate capacitance
+* Each of these nodes is kicked past a rail by the edge of a gate that overlaps it while one
+* small device holds it, up to 0.1 V at ff_cold without the load.
+XMouta_load vss outa vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ dip of the losing latch output as the winner resets
+XMoutb_load vss outb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matches XMouta_load
+XMsr_set_load vss sr_set vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ kick from set_b on the stack node
+XMsr_clear_load vss sr_clear vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matches XMsr_set_load
 
 * add wire estimates
 Cwire_xa xa vss 2f
