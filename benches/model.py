@@ -34,6 +34,11 @@ HOLD_AFTER = 31.6e-9
 # follower fit range, the hold nodes' swing with margin
 FOLLOWER_LOW, FOLLOWER_HIGH = 0.7, 1.3
 
+# Comparator trim step at the hold nodes (mV), from the comparator bench at each corner
+# (signoff sim on commit 408c6b2). The model bench does not simulate the comparator's trim,
+# which its records never use, and the logic's testbench takes the step from here.
+COMPARATOR_TRIM_STEP_MV = {"tt": 0.49851, "ss_cold": 0.544394, "ss_hot": 0.675841, "ff_cold": 0.390625}
+
 SHORT_SAMPLES, SHORT_CYCLES = 64, 31
 LONG_SAMPLES, LONG_CYCLES = 8192, 3967
 LONG_SEED = 1
@@ -271,6 +276,9 @@ def main():
     figures.update({f"FOLLOWER_{order}": value for order, value in enumerate(follower_fit)})
     figures["TRIM_STEP_V"] = trim_step
     figures["NOISE_RMS_V"] = noise
+    if env["corner"] not in COMPARATOR_TRIM_STEP_MV:
+        raise BenchError(f"no comparator trim step is recorded for corner {env['corner']}")
+    figures["CMP_TRIM_STEP_V"] = COMPARATOR_TRIM_STEP_MV[env["corner"]] * 1e-3 * gain
     write_parameters(env, figures)
     short = model_record(env, SHORT_SAMPLES, SHORT_CYCLES, 0.0, "model_short")
     long = model_record(env, LONG_SAMPLES, LONG_CYCLES, 1.0, "model_long")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and a second set of cases came from a later reading of the plan. The rows L1 to L8 come from the review of the first landing, which reran it on a scratch copy. The rows T1 to T6 come from the review of the third landing ("Design review of the architecture plan", section Review of the third landing), and are open. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A run marked *run* was made on the schematic, or on the extracted core where the row says so, at the corner named; *not yet run* means the covering part is not built, and it is then listed in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, and a second set of cases came from a later reading of the plan. The rows L1 to L8 come from the review of the first landing, which reran it on a scratch copy. The rows T1 to T6 come from the review of the third landing ("Design review of the architecture plan", section Review of the third landing). T1, T2 and T6 are fixed, T3 is measured with its flat step out of reach, and T4 and T5 stay listed in ``signoff/pending``. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A run marked *run* was made on the schematic, or on the extracted core where the row says so, at the corner named; *not yet run* means the covering part is not built, and it is then listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -110,25 +110,25 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - T2
      - The trim nulls the decision offset, but the idle comparator's own offset stays in the differential output that the ADC sees: −7.54 to +4.98 mV over the 20 tt seeds.
      - serious
-     - Open: take the comparator's own offset out of the trim, within 64 clocks.
-     - not yet run; listed (third_landing_review)
+     - The comparator has a 6-bit trim of its own, current steered into its first-stage drains while strobed, and its gates can both be switched to outp. After the release the logic searches the comparator's code with the inputs shorted inside the block, then the lane's code with the comparator trimmed, so the lane's code cancels only the lane's offset. Done rises 18 clocks after the release.
+     - rows output_offset_typical and output_offset_corners, offset at the outputs in the idle clocks referred to the input (run: at most 2.07 mV over the first 12 tt seeds of a signoff run of 7862d35, decision offset at most 1.9 mV there); calibration rows (18 clocks); logic_bench, logic_reset and the flow rows
    * - T3
      - The trim step grows with temperature (1.49 mV at ss_cold, 2.00 mV at ss_hot), so a code found cold and read hot keeps about a third of the offset that it cancelled.
      - moderate
-     - Open: calibrate at one temperature and read at the other; make the step flat or state the recalibration rule (the datasheet states an estimated rule).
-     - not yet run; listed (third_landing_review)
+     - The drift bench calibrates in one transient, holds both codes, and reads both offsets at the other end of the range in a second transient with the run's mismatch draw. Three attempts at a step flat over temperature failed (a gate-source reference across res_high_po, each recorded in the design notes), so the datasheet states when to recalibrate.
+     - row output_offset_after_temperature and the printed row offset_after_temperature (drift bench at ss_cold and ss_hot, 5 seeds each); flat step listed in ``signoff/pending`` (third_landing_review)
    * - T4
      - model_agreement holds at tt only: 5.45 dB at ss_hot and 5.89 dB at ff_cold.
      - moderate
-     - Open: give the model the output stage's dynamics and its coupling into the hold node.
-     - not yet run; listed (third_landing_review)
+     - Open. The model's parameters now include the comparator's trim step, but the output stage is still its DC transfer alone, and it agrees with the transistors at tt and ss_cold only.
+     - row model_agreement_corners (run: 1.722 dB at ss_cold, 5.349 dB at ss_hot and 5.426 dB at ff_cold, `signoff sim` of the model bench on 7862d35; tt 1.373 dB); listed in ``signoff/pending``
    * - T5
      - device_stress reads 2.020 V at ff_cold from edge overshoot on fast logic nodes.
      - moderate
-     - Open: slower, controlled edges through the clock block and the bridges' inverters.
-     - row device_stress (run, unmet at ff_cold, listed)
+     - The bridges give 200 ps edges, phi_t and phi_tb are ordered at both edges by unequal pull-up and pull-down strengths in the clock block's first two stages, and the weak nodes of the clock block and the comparator's latch carry 10 to 25 fF of gate capacitance. The clock block, the bridges and the core now hold the rule at ff_cold. The comparator's new input-select drive and a few kicks of 1.95 to 1.98 V remain.
+     - row device_stress (run: 2.009 V at ff_cold from 2.020 V, sfdr bench in a signoff run of 7862d35; met at the other corners); listed in ``signoff/pending``
    * - T6
      - Each bit is decided once on a noiseless transient; one wrong late decision leaves 1.5 steps, 3.0 mV at ss_hot.
      - moderate
-     - Open: estimate the comparator's noise and run the offset bench with seeded noise at the decision.
-     - not yet run; listed (third_landing_review)
+     - The offset bench adds seeded noise at each decision while calibrating: the lane's output noise at the comparator's inputs and the comparator's own noise as a current into its first-stage drains, sized from the comparator bench, which takes each device's channel noise at its gm over the decision (0.34 to 0.44 mV at the hold nodes over the corners). Bit 0 of each search takes the majority of three decisions.
+     - rows offset_typical, offset_corners, output_offset_typical and output_offset_corners, run with the noise; printed row comparator_noise

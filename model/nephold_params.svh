@@ -3,25 +3,22 @@
 // from block simulations of the corner's netlists; do not edit.
 localparam real FIT_CENTRE_V = 1.000000000e+00;
 localparam real SOURCE_OHMS = 5.000000000e+01;
-localparam real HOLD_FARADS = 1.194555688e-12;
-localparam real RON_0 = 4.518305393e+01;
-localparam real RON_1 = 8.938811128e+00;
-localparam real RON_2 = 5.514180653e-01;
-localparam real RON_3 = 2.884770008e-01;
-localparam real PEDESTAL_0 = -2.089537822e-02;
-localparam real PEDESTAL_1 = -4.021079997e-03;
-localparam real PEDESTAL_2 = 1.263212140e-03;
-localparam real PEDESTAL_3 = -4.241667801e-03;
-localparam real FEEDTHROUGH = 8.743139091e-05;
-localparam real FOLLOWER_0 = 4.999881112e-01;
-localparam real FOLLOWER_1 = 9.299246905e-01;
-localparam real FOLLOWER_2 = 2.924030636e-03;
-localparam real FOLLOWER_3 = -5.179903262e-03;
-localparam real FOLLOWER_4 = 3.624402263e-02;
-localparam real FOLLOWER_5 = -9.529882252e-02;
-localparam real TRIM_STEP_V = 1.649271189e-03;
-localparam real NOISE_RMS_V = 1.964972234e-04;
-// Added by hand until benches/model.py writes it: the comparator trim step at
-// its inputs, 0.4985 mV at the hold nodes times the follower gain of 0.9322
-// (signoff sim of the comparator bench at tt).
-localparam real CMP_TRIM_STEP_V = 4.647e-04;
+localparam real HOLD_FARADS = 1.158610984e-12;
+localparam real RON_0 = 4.526524152e+01;
+localparam real RON_1 = 8.996938075e+00;
+localparam real RON_2 = 5.677017716e-01;
+localparam real RON_3 = 2.890982129e-01;
+localparam real PEDESTAL_0 = -2.089957363e-02;
+localparam real PEDESTAL_1 = -4.016046475e-03;
+localparam real PEDESTAL_2 = 1.252303795e-03;
+localparam real PEDESTAL_3 = -4.206319285e-03;
+localparam real FEEDTHROUGH = 8.725670909e-05;
+localparam real FOLLOWER_0 = 4.999881110e-01;
+localparam real FOLLOWER_1 = 9.299246902e-01;
+localparam real FOLLOWER_2 = 2.924030728e-03;
+localparam real FOLLOWER_3 = -5.179902916e-03;
+localparam real FOLLOWER_4 = 3.624402193e-02;
+localparam real FOLLOWER_5 = -9.529882654e-02;
+localparam real TRIM_STEP_V = 1.649271190e-03;
+localparam real NOISE_RMS_V = 1.934621867e-04;
+localparam real CMP_TRIM_STEP_V = 4.635767573e-04;

@@ -35,36 +35,29 @@ python3 -m pytest -q tests
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/nephold.toml` on 2026-12-24 (signoff 1.6c, ngspice 45), with nephold_core drawn and extracted by Magic and every other block simulated from its schematic, unless the row names another run. signoff's own table calls such a run "on the schematic", because only the core is extracted. `signoff/pending` lists every row still unmet or not built.
+The figures below come from `signoff sim` and `signoff run` runs of commit 7862d35 on 2026-12-24 (signoff 1.6c, ngspice 45), with nephold_core drawn and extracted by Magic and every other block simulated from its schematic, unless the row names another run. "Stopped run" is a `signoff run signoff/nephold.toml` of 7862d35 that was stopped after the sfdr and feedthrough benches and 12 of the offset bench's tt seeds, to leave the machine to CI. signoff's own table calls such runs "on the schematic", because only the core is extracted. Every `bash .ci/run` repeats every row. `signoff/pending` lists every row still unmet or not built.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
-| sfdr_typical | ≥ 58 dB | 73.6 dB | tt | met |
-| sfdr | ≥ 58 dB | 73.6 (tt), 73.0 (ss_cold), 75.2 (ss_hot), 78.3 (ff_cold) dB | all | met |
-| power | ≤ 6 mW | 3.02 mW | tt | met |
-| sink_headroom | ≥ 0.2 V | 0.207 V | ss_cold | met |
-| feedthrough | ≤ −50 dB | −80.7 (tt), −80.8 (ss_cold), −79.9 (ss_hot), −80.7 (ff_cold) dB | all | met |
-| feedthrough_body_open | printed | −55.9 (tt), −55.5 (ss_cold), −55.3 (ss_hot), −57.1 (ff_cold) dB | all | printed |
-| noise (.noise estimate in track) | ≤ 280 µV | 212 µV | ss_hot | met |
-| offset_typical | ≤ 3 mV | worst 1.1 mV over 20 seeds | tt | met |
-| offset_corners | ≤ 3 mV | worst 1.1 mV over 15 seeds | ss_cold, ss_hot, ff_cold | met |
-| offset_before_typical, offset_before_corners | printed | −5 to 7 mV over the 35 seeds | all | printed |
-| calibration_typical, calibration_corners | ≤ 64 clocks | 8 clocks in every seed | all | met |
-| trim_range | ≥ 45 mV | 58.7 (tt), 51.3 (ss_cold), 70.1 (ss_hot), 54.2 (ff_cold) mV | all | met |
-| trim_step (project row) | ≤ 2.2 mV | 1.66 (tt), 1.49 (ss_cold), 2.00 (ss_hot), 1.52 (ff_cold) mV | all | met |
-| noise_fast_hot_low_supply (project row) | ≤ 280 µV | 229.7 µV (CI's run) | ff, 85 °C, 1.71 V | met |
-| startup_settle (project row) | ≤ 125 ns | 97.5 (tt), 102.9 (ss_cold), 103.6 (ss_hot), 92.9 (ff_cold) ns | all | met |
-| idle_strobes (project row) | 0 | 0 | all | met |
-| device_stress (project row) | ≤ 1.95 V | 1.92 (tt), 1.86 (ss_cold), 1.85 (ss_hot), 2.02 (ff_cold) V | all | unmet at ff_cold, listed |
-| hold_sfdr (project row) | ≥ 66 dB | 83.6 (tt), 77.6 (ss_cold), 79.4 (ss_hot), 86.7 (ff_cold) dB (`signoff sim` of 14bf5c0) | all | met |
-| hold_sfdr_low_bias (project row) | ≥ 66 dB | 73.8 dB at 40 µA (`signoff sim` of 14bf5c0) | ss_hot | met |
-| sfdr_low_bias (project row) | ≥ 58 dB | 85.0 dB at 40 µA, 73.7 dB at 45 µA (`signoff sim` of 14bf5c0) | ss_hot | met |
-| sfdr_high_bias (project row) | ≥ 58 dB | 67.4 dB at 55 µA, 66.5 dB at 60 µA (`signoff sim` of 14bf5c0) | ss_cold | met |
-| sink_headroom_high_bias (project row) | ≥ 0.2 V | 0.2055 V at 55 µA (`signoff sim` of 14bf5c0) | ss_cold | met |
-| model_agreement | ≤ 2 dB | 1.845 dB (CI run of 96511b2) | tt | met |
-| sndr_model (model) | printed, 56 dB stretch | 61.9 dB (CI run of 96511b2) | tt | printed |
-| logic_bench, logic_reset | 0 | 0, 0 (CI run of 96511b2) | no corner | met |
-| flow_route, flow_setup, flow_hold | 0, ≥ 0 ns, ≥ 0 ns | 0, 0.0717 ns, 0.1943 ns (CI run of 96511b2) | slow and fast Liberty | met |
+| sfdr_typical, sfdr | ≥ 58 dB | 73.2 (tt), 68.3 (ss_cold), 74.1 (ss_hot), 78.2 (ff_cold) dB (stopped run) | all | met |
+| hold_sfdr (project row) | ≥ 66 dB | 82.1 (tt), 78.8 (ss_cold), 78.1 (ss_hot), 83.8 (ff_cold) dB (stopped run) | all | met |
+| hold_sfdr_low_bias, sfdr_low_bias (project rows) | ≥ 66 dB, ≥ 58 dB | see Operating conditions in the datasheet | ss_hot, 40 and 45 µA | met |
+| sfdr_high_bias, sink_headroom_high_bias (project rows) | ≥ 58 dB, ≥ 0.2 V | see Operating conditions in the datasheet | ss_cold, 55 and 60 µA | met |
+| power | ≤ 6 mW | 3.52 mW (stopped run) | tt | met |
+| sink_headroom | ≥ 0.2 V | 0.209 V (stopped run) | ss_cold | met |
+| feedthrough | ≤ −50 dB | −80.9 (tt), −81.0 (ss_cold), −80.1 (ss_hot), −80.9 (ff_cold) dB (stopped run) | all | met |
+| feedthrough_body_open | printed | −56.1 (tt), −55.6 (ss_cold), −55.5 (ss_hot), −57.3 (ff_cold) dB (stopped run) | all | printed |
+| offset_typical, offset_corners (decision, with decision noise) | ≤ 3 mV | at most 1.9 mV over the first 12 tt seeds (stopped run) | all | met in those seeds |
+| output_offset_typical, output_offset_corners (project rows) | ≤ 3 mV | at most 2.07 mV over the first 12 tt seeds (stopped run) | all | met in those seeds |
+| calibration_typical, calibration_corners | ≤ 64 clocks | 18 clocks (stopped run) | all | met |
+| output_offset_after_temperature (project row) | ≤ 3 mV | judged by `bash .ci/run` | ss_cold, ss_hot | not in this table |
+| model_agreement | ≤ 2 dB | 1.373 dB (model 74.61 dB, transistors 73.24 dB), `signoff sim` of the model bench | tt | met |
+| model_agreement_corners (project row) | ≤ 2 dB | 1.722 (ss_cold), 5.349 (ss_hot), 5.426 (ff_cold) dB, `signoff sim` of the model bench | other corners | unmet at ss_hot and ff_cold, listed |
+| sndr_model (model) | printed, 56 dB stretch | 62.4 dB, `signoff sim` of the model bench | tt | printed |
+| device_stress (project row) | ≤ 1.95 V | 1.89 (tt), 1.81 (ss_cold), 1.80 (ss_hot), 2.01 (ff_cold) V (stopped run) | all | unmet at ff_cold, listed |
+| logic_bench, logic_reset | 0 | 0, 0 (`signoff sim` of the logic bench) | no corner | met |
+
+The rows trim_range, trim_step, noise, noise_fast_hot_low_supply, startup_settle, idle_strobes, comparator_trim_range, comparator_noise and the flow rows are judged by every run of `bash .ci/run`, and were not rerun for this table.
 
 The drawn core is signed off alone by `signoff run signoff/nephold_core.toml`, which gave SIGNOFF PASS on 2026-12-24 on commit 7149a56, its two planted faults caught: no DRC error in Magic or in the kit's KLayout deck, an LVS match, and core_feedthrough of −80.8 (tt), −80.9 (ss_cold), −80.0 (ss_hot) and −80.9 (ff_cold) dB on the extracted core, against −50 dB. The same run prints the hold nodes' SFDR under the followers (stretch row core_hold_sfdr): 83.3 (tt), 79.2 (ss_cold), 79.9 (ss_hot) and 85.7 (ff_cold) dB. Its area is 3608 µm² (49.0 × 73.6 µm). The layout is drawn by `layout/nephold_core.py`, and `make layout-picture` draws the picture below.
 
@@ -81,7 +74,7 @@ Longer runs are make targets, each recorded in runs/ with its failures:
 | `make convergence` | runs/convergence.txt | sfdr and offset at tt with ten times tighter solver settings |
 | `make cpu` | runs/cpu_per_clock.txt | CPU per clock of the sfdr and offset decks at tt |
 | `make keeper-check` | runs/keeper_check.txt | the feedthrough and noise decks without their keepers, which must be voided |
-| `make crossings` | runs/crossings.txt | sfdr, feedthrough, noise and trim at ff 85 °C 1.71 V, at ss 0 °C and ss 85 °C with res and cap low, and at ff 0 °C 1.89 V with res and cap high |
+| `make crossings` | runs/crossings.txt | sfdr, feedthrough, noise and trim at ff 85 °C 1.71 V, at ss 0 °C and ss 85 °C with res and cap low, and at ff 0 °C 1.89 V with res and cap high, and every bench at the four locked corners with ibias 40 and 60 µA (the record predates the bias part and this circuit, and has not been remade) |
 | `make hold-linearity` | runs/hold_linearity.txt | the drawn core's hold nodes under the followers at ss_hot with 40 and 50 µA, then with the followers on ideal copies of the hold nodes, on the core's schematic, and at the other corners |
 
 At the crossings (`make crossings` on 2026-12-24, extracted core) every row held except device_stress at ff 0 °C with res and cap high (2.018 V, the same edge overshoot as at ff_cold). SFDR was at least 69.2 dB, sink headroom at least 0.204 V and noise at most 229.7 µV. The first crossing run voided the noise deck at ff 85 °C 1.71 V, where a single keeper correction left the boosted gates 36 mV from the transient. The deck now repeats the correction, and that crossing is kept as the row noise_fast_hot_low_supply (229.7 µV in `signoff sim` of the noise bench).
@@ -107,7 +100,7 @@ The block does not short its inputs during calibration. You must hold vinp and v
 
 ## Operation
 
-The clock tracks while high and holds while low, so the falling edge is the sampling instant. phi_b rises 150 to 230 ps after the switch gate falls and falls with the next rising edge, so the well is grounded only while the switch is off. After rst_n is released, the logic synchronises the release in two clocks and then runs two searches of bits 5 to 0, one comparator decision per clock. The first trims the comparator's own offset with a 6-bit current DAC inside the comparator, while both of its gates are switched to outp, so the lane's offset is out of the loop. The second trims the lane with the comparator trimmed. In each search a decision of 1 (outp above outn, or with the inputs shorted, a comparator leaning to 1) clears the bit under trial, and bit 0 takes the majority of three decisions. Done rises 18 clocks after the release. A half-unit centring cell in each DAC, steered one way during its search and the other way after it, centres each residual within half a step. In reset both codes are 32. While rst_n is low and after done, the comparator is strobed only if hold_cmp is high.
+The clock tracks while high and holds while low, so the falling edge is the sampling instant. phi_b rises 220 to 330 ps after the switch gate falls and falls with the next rising edge, so the well is grounded only while the switch is off. After rst_n is released, the logic synchronises the release in two clocks and then runs two searches of bits 5 to 0, one comparator decision per clock. The first trims the comparator's own offset with a 6-bit current DAC inside the comparator, while both of its gates are switched to outp, so the lane's offset is out of the loop. The second trims the lane with the comparator trimmed. In each search a decision of 1 (outp above outn, or with the inputs shorted, a comparator leaning to 1) clears the bit under trial, and bit 0 takes the majority of three decisions. Done rises 18 clocks after the release. A half-unit centring cell in each DAC, steered one way during its search and the other way after it, centres each residual within half a step. In reset both codes are 32. While rst_n is low and after done, the comparator is strobed only if hold_cmp is high.
 
 ## Layout of the repository
 
