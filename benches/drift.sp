@@ -58,6 +58,7 @@ echo "calibrated_c = $&calibrated_c"
 wrdata drift_calibration.txt v(done) v(outp) v(outn)
 
 * hold both codes and done at their levels
+let last = length(time) - 1
 .include $ROOT/benches/codehold.inc
 foreach node ctrimb5 ctrimb4 ctrimb3 ctrimb2 ctrimb1 ctrimb0
   let level = v(xdut.$node)[last]

@@ -137,9 +137,9 @@ XMtsh tsh pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=
 * steer the trim, a set bit sends its current toward xb
 * Current into xb lowers the threshold, so a higher code makes a decision of 1 more likely,
 * as a higher lane code does.
-XMta5 ts5 ctrim5 ia vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 50 uA, keeps the unit sources in saturation
+XMta5 ts5 ctrim5 ia vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 22 uA, keeps the unit sources in saturation
 XMtb5 ts5 ctrimb5 ib vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matches XMta5
-XMta4 ts4 ctrim4 ia vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 25 uA
+XMta4 ts4 ctrim4 ia vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 11 uA
 XMtb4 ts4 ctrimb4 ib vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMta3 ts3 ctrim3 ia vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMtb3 ts3 ctrimb3 ib vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -160,7 +160,7 @@ XMtbh tsh short ib vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.1
 * comparator is disabled the sink is open as well, so the sources carry no current.
 XMpass_a ia strobe xa vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ small drain on xa
 XMpass_b ib strobe xb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matches XMpass_a
-XMsink_a ia strobe_b sink_a vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ stacked, 80 uA at about 0.2 V
+XMsink_a ia strobe_b sink_a vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ stacked, 45 uA at about 0.1 V
 XMsink_b ib strobe_b sink_b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matches XMsink_a
 XMsinken_a sink_a cmp_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ same as XMsink_a
 XMsinken_b sink_b cmp_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matches XMsinken_a
