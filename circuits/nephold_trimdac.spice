@@ -1,7 +1,7 @@
 * nephold trim DAC
 .subckt nephold_trimdac outp outn trim5 trim4 trim3 trim2 trim1 trim0 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 done done_b pbias vdd vss
 
-* binary sources, 7.3 uA unit cells of 8/1.5 (12 um2 for midscale matching, Vsg 1.15 V at tt)
+* binary sources, 8.8 uA unit cells of 8/1.5 (12 um2 for midscale matching, Vsg 1.15 V at tt)
 * Each bit is one device of 2^k unit fingers, so its mismatch draw scales with its area.
 XMc5 src5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=256 l=1.5 nf=32 as=37.1 ad=37.1 ps=530.6 pd=530.6
 XMc4 src4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=1.5 nf=16 as=18.6 ad=18.6 ps=265.3 pd=265.3
