@@ -90,3 +90,4 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - device_stress read 2.020 V at ff_cold from 185 terminal pairs, all of them edge kicks: a fast input edge couples through Cgd into an output that only a small or still-off device holds, 60 to 130 mV past the rail. A shortened sfdr deck (200 ns, reset and calibration included, `signoff sim` of a scratch copy at ff_cold, 43 s a run) reproduced 2.0202 V and was used for each step. The bridges' 200 ps edges took the logic's inverters off the list (2.006 V left). Slowing tb_pre2's rise took phi_tb from 2.006 to 1.958 V but took tb_pre1, which then had less load, from 1.976 to 1.989 V. A longer-channel tb_pre2 driver (16/0.3) and moving the phi_b device of the strobe NAND to the bottom of its stack each made things worse (2.035 V on tb_pre2 and 0.23 V below ground on the NAND's stack node), and were undone. The bridges' 200 ps edges and 10 to 25 fF of gate capacitance on the weak nodes (dly1, late, b_mid, tb_pre1, phi_b and the strobe NAND's stack node) then brought the clock block within the rule. A first version fed the phi_tb path from t_pre, so that only one stage took clk's 40 ps edge, but phi_tb then fell 80 ps after phi_t rose at the start of track. With the sampler's 2 um start device the pass device opened while the gate pull-down was still on, the top plate drained through it, and the bottom plate fell to -0.23 V at ff_cold (2.110 V across the release and start devices, `signoff sim` of sfdr at ff_cold after the merge). The phi_tb path starts from clk again, and the skews come from unequal pull-up and pull-down strengths in the first two stages: phi_tb falls 8 to 27 ps before phi_t rises, and phi_t falls 5 to 27 ps before phi_tb rises over the corners (short scratch runs of the sfdr deck).
 - With the comparator's own trim merged, the model bench stopped in Icarus on every corner, because the model reads the comparator's trim step and the bench's parameter file lacked it (the committed typical file carried it by hand). The bench now writes it from the comparator bench's step at each corner times the follower gain that it measures, and `make model-params` remakes the typical file with it (`signoff sim` of the model bench at the four corners, then the logic bench with 0 failures).
 - After the comparator's trim was merged, device stress at ff_cold read 2.009 V. The new select drive short_b, one inv_1 on 32 µm of select gates, drifts 0.12 V above vdd 0.5 ns after power-up, and the strobe, the trim inverters' outputs and the comparator's trim switches see kicks of 1.95 to 1.98 V. Loads on the comparator's latch outputs and set-reset nodes, and a slower strobe inverter, took its own nodes from 2.000 to 1.962 V before the merge. The rest is listed.
+- Three attempts to make the model agree at every corner failed (T4). The mechanisms came from block simulations: the follower's current and its hold-to-output and output capacitances against Vgs, the bias network's coupling between the outputs (two poles and 15.6 fF at tt), the switch's turn-on delay (420 ps at tt, 590 ps at ss_hot) and the pedestal with the lane's 50 Ω source (−34.4 mV at tt against −21.9 mV from an ideal source). In Icarus the errors read 4.9, 6.4, 6.7 and 5.2 dB at tt, ss_cold, ss_hot and ff_cold, and two Python prototypes of the same equations, one with the pedestal's dependence on slope and one without its curvature, read 5.2/2.7/2.1/2.0 and 1.3/4.9/6.8/0.1 dB. At ss_hot the output's third harmonic is the difference of the hold node's (−67.0 dB) and the followers' own (−70.8 dB, opposite sign), so a 10 % error in either moves SFDR by about 2 dB. The model keeps the sampler-only equations, and the corner row is listed (model bench runs of cd649c0's circuit and later).
