@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and a second set of cases came from a later reading of the plan. The rows L1 to L8 come from the review of the first landing, which reran it on a scratch copy. The rows T1 to T6 come from the review of the third landing ("Design review of the architecture plan", section Review of the third landing). T1, T2 and T6 are fixed, T3 is measured with its flat step out of reach, and T4 and T5 stay listed in ``signoff/pending``. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A run marked *run* was made on the schematic, or on the extracted core where the row says so, at the corner named; *not yet run* means the covering part is not built, and it is then listed in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, and a second set of cases came from a later reading of the plan. The rows L1 to L8 come from the review of the first landing, which reran it on a scratch copy. The rows T1 to T6 come from the review of the third landing ("Design review of the architecture plan", section Review of the third landing). T1, T2 and T6 are fixed, T3 is measured and misses in one seed with its flat step out of reach, and T3, T4 and T5 stay listed in ``signoff/pending``. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A run marked *run* was made on the schematic, or on the extracted core where the row says so, at the corner named; *not yet run* means the covering part is not built, and it is then listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +116,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The trim step grows with temperature (1.49 mV at ss_cold, 2.00 mV at ss_hot), so a code found cold and read hot keeps about a third of the offset that it cancelled.
      - moderate
      - The drift bench calibrates in one transient, holds both codes, and reads both offsets at the other end of the range in a second transient with the run's mismatch draw. Three attempts at a step flat over temperature failed (a gate-source reference across res_high_po, each recorded in the design notes), so the datasheet states when to recalibrate.
-     - row output_offset_after_temperature and the printed row offset_after_temperature (drift bench at ss_cold and ss_hot, 5 seeds each); flat step listed in ``signoff/pending`` (third_landing_review)
+     - row output_offset_after_temperature and the printed row offset_after_temperature (run: drift bench at ss_cold and ss_hot, 5 seeds each, 3.87 mV in ss_cold seed 2 and at most 2.82 mV in the other nine); listed in ``signoff/pending`` with the three attempts at a flat step
    * - T4
      - model_agreement holds at tt only: 5.45 dB at ss_hot and 5.89 dB at ff_cold.
      - moderate

@@ -47,10 +47,10 @@ The figures below come from `signoff sim` and `signoff run` runs of commit 7862d
 | sink_headroom | ≥ 0.2 V | 0.209 V (stopped run) | ss_cold | met |
 | feedthrough | ≤ −50 dB | −80.9 (tt), −81.0 (ss_cold), −80.1 (ss_hot), −80.9 (ff_cold) dB (stopped run) | all | met |
 | feedthrough_body_open | printed | −56.1 (tt), −55.6 (ss_cold), −55.5 (ss_hot), −57.3 (ff_cold) dB (stopped run) | all | printed |
-| offset_typical, offset_corners (decision, with decision noise) | ≤ 3 mV | at most 1.9 mV over the first 12 tt seeds (stopped run) | all | met in those seeds |
-| output_offset_typical, output_offset_corners (project rows) | ≤ 3 mV | at most 2.07 mV over the first 12 tt seeds (stopped run) | all | met in those seeds |
+| offset_typical, offset_corners (decision, with decision noise) | ≤ 3 mV | −2.1 to +2.9 mV over the 35 seeds (`signoff sim` on 78b727b); at most 1.9 mV over the first 12 tt seeds (stopped run) | all | met |
+| output_offset_typical, output_offset_corners (project rows) | ≤ 3 mV | −1.48 to +2.59 mV over the 35 seeds (`signoff sim` on 78b727b); at most 2.07 mV over the first 12 tt seeds (stopped run) | all | met |
 | calibration_typical, calibration_corners | ≤ 64 clocks | 18 clocks (stopped run) | all | met |
-| output_offset_after_temperature (project row) | ≤ 3 mV | judged by `bash .ci/run` | ss_cold, ss_hot | not in this table |
+| output_offset_after_temperature (project row) | ≤ 3 mV | 3.87 mV in ss_cold seed 2, the other nine 0.70 to 2.82 mV (`signoff sim` of the drift bench on 203a509) | ss_cold, ss_hot | unmet, listed |
 | model_agreement | ≤ 2 dB | 1.373 dB (model 74.61 dB, transistors 73.24 dB), `signoff sim` of the model bench | tt | met |
 | model_agreement_corners (project row) | ≤ 2 dB | 1.722 (ss_cold), 5.349 (ss_hot), 5.426 (ff_cold) dB, `signoff sim` of the model bench | other corners | unmet at ss_hot and ff_cold, listed |
 | sndr_model (model) | printed, 56 dB stretch | 62.4 dB, `signoff sim` of the model bench | tt | printed |

@@ -111,11 +111,11 @@ The rows above hold at the testbench's nominal conditions: ibias of 50 µA, an i
 | ibias 10 % and 20 % low at ss_hot | SFDR 73.7 dB at 45 µA and 85.0 dB at 40 µA, against 71.2 dB at 50 µA. The hold nodes alone read 79.0 dB at 45 µA and 73.8 dB at 40 µA | none down to 40 µA. The hold nodes lose about 1 dB for each µA below 45 µA, because the followers settle later |
 | ibias 10 % and 20 % high at ss_cold | SFDR 67.4 dB and 0.2055 V of sink headroom at 55 µA, 66.5 dB and 0.2021 V at 60 µA | keep ibias at 60 µA or less. The sink headroom falls by about 3.6 mV for each 5 µA |
 | input common mode at ss_cold | sink headroom 0.189 V at 0.98 V and 0.226 V at 1.02 V, against 0.207 V at 1.0 V, and SFDR 69.9 and 76.0 dB (`signoff sim` of the sfdr bench at ss_cold with vcm 0.98 and 1.02 V, 2026-12-24, extracted core) | keep the input common mode at 0.992 V or above, because each 10 mV lower costs about 9 mV of headroom. No run has measured an upper bound |
-| output offset after trim | the comparator's own offset is trimmed first with its inputs shorted inside the block, and the outputs after trim read at most 2.07 mV input-referred over the first 12 tt seeds (stopped run of 7862d35) | your ADC sees the output offset, which the rows output_offset_typical and output_offset_corners hold within 3 mV |
+| output offset after trim | the comparator's own offset is trimmed first with its inputs shorted inside the block. With decision noise the outputs after trim read −1.48 to +1.87 mV input-referred over the 20 tt seeds, 0.87 to 2.08, 1.28 to 2.59 and −0.88 to 1.68 mV over the 5 seeds of ss_cold, ss_hot and ff_cold, and the decision offset −2.1 to +2.9 mV (`signoff sim` of the offset bench on 78b727b) | your ADC sees the output offset, which the rows output_offset_typical and output_offset_corners hold within 3 mV |
 | decisions with noise | the offset bench adds seeded noise at every decision while calibrating, sized from the lane's .noise estimate (225 µV) and the comparator bench's channel-noise estimate (0.34 to 0.44 mV at the hold nodes over the corners), and bit 0 of each search is voted | the offset rows are judged with that noise |
-| temperature after calibration | the lane's step grows from 1.47 mV at ss_cold to 1.98 mV at ss_hot (trim bench, `signoff sim` of 14bf5c0). The drift bench calibrates at one end of the range and reads both offsets at the other, and row output_offset_after_temperature holds the output within 3 mV there. Three attempts at a step that stays flat over temperature failed | recalibrate after the die temperature has moved by more than about 40 °C since the last calibration |
+| temperature after calibration | the lane's step grows from 1.47 mV at ss_cold to 1.98 mV at ss_hot (trim bench, `signoff sim` of 14bf5c0). The drift bench calibrates at one end of the range and reads both offsets at the other. Calibrated at 0 °C and read at 85 °C, the outputs read 1.37, 3.87, 2.82, 1.59 and 1.38 mV over the five ss_cold seeds, and calibrated at 85 °C and read at 0 °C at most 1.88 mV (`signoff sim` of the drift bench on 203a509), so row output_offset_after_temperature misses in one seed and is listed. Three attempts at a step that stays flat over temperature failed | recalibrate after the die temperature has moved by more than 15 °C since the last calibration |
 
-The recalibration rule follows from the step's change of about 0.4 % per °C between the two ss corners. The offsets before trim in the datasheet run have a sigma of 3.0 mV over the 35 seeds, so a lane at three sigma cancels about 9 mV and gains about 0.036 mV for each °C of change. The 1.9 mV left between the worst residual of 1.1 mV and the 3 mV limit is then used up after about 50 °C, and the rule keeps a margin below that. This is an estimate from the trim bench's steps of the datasheet run of a3f15e6. The drift bench measures the two ends of the range directly, in every run of `bash .ci/run`.
+The recalibration rule follows from the drift bench. The output offset moved by at most about 0.021 mV for each °C of change, and the worst output offset right after calibration (2.59 mV, offset bench at ss_hot with decision noise, `signoff sim` on 78b727b) leaves 0.41 mV to the 3 mV limit, which about 20 °C uses up. The rule keeps a margin below that.
 
 ## Area
 
@@ -134,7 +134,7 @@ The device area is W × L of every MOS and w × l of every resistor and MIM capa
 
 ## Design review
 
-The plan was reviewed before design work, and each landing since has been reread and rerun. `doc/design_review.rst` keeps every finding with its fix and the run that covers it. Of R1 to R8, C1 and C2 and L1 to L8, every finding is fixed and covered by a row or a recorded run, except two that stay listed in `signoff/pending`: device stress at ff_cold (L2, 2.020 V against the 1.95 V rule, from edge overshoot on fast logic nodes at 1.89 V) and the margin on sink headroom (L3, 0.207 V against 0.2 V at ss_cold, with 0.232 V aimed at). Of the six findings of the review of the third landing, T1, T2 and T6 are fixed and covered by rows, and T3 is measured by the drift bench, with a flat step out of reach after three attempts. T4 (the model's agreement at ss_hot and ff_cold, 5.35 and 5.43 dB against 2 dB) and T5 (device stress at ff_cold, now 2.009 V from 2.020 V) stay listed.
+The plan was reviewed before design work, and each landing since has been reread and rerun. `doc/design_review.rst` keeps every finding with its fix and the run that covers it. Of R1 to R8, C1 and C2 and L1 to L8, every finding is fixed and covered by a row or a recorded run, except two that stay listed in `signoff/pending`: device stress at ff_cold (L2, 2.020 V against the 1.95 V rule, from edge overshoot on fast logic nodes at 1.89 V) and the margin on sink headroom (L3, 0.207 V against 0.2 V at ss_cold, with 0.232 V aimed at). Of the six findings of the review of the third landing, T1, T2 and T6 are fixed and covered by rows, and T3 is measured by the drift bench, with a flat step out of reach after three attempts. T4 (the model's agreement at ss_hot and ff_cold, 5.35 and 5.43 dB against 2 dB), the offset after a temperature change (3.87 mV in one seed) and T5 (device stress at ff_cold, now 2.009 V from 2.020 V) stay listed.
 
 ## Not yet met
 
@@ -143,7 +143,7 @@ The plan was reviewed before design work, and each landing since has been reread
 | device stress at ff_cold (project row) | 2.009 V against 1.95 V | recorded attempts, listed in `signoff/pending` |
 | sink headroom margin (review finding L3) | 0.209 V, row met, 0.232 V aimed at | three recorded attempts, listed |
 | model agreement at ss_hot and ff_cold (project row) | 5.35 and 5.43 dB against 2 dB | review finding T4, the output stage's dynamics not yet in the model, listed |
-| trim step flat over temperature | 1.47 to 1.98 mV from ss_cold to ss_hot | three recorded attempts, listed, recalibration rule above |
+| offset after a temperature change (project row) | 3.87 mV against 3 mV in one of ten seeds | three recorded attempts at a flat step, listed, recalibration rule above |
 
 The kit's pw2dn and ps2dn diode cards write their series resistance so that ngspice leaves picohms in series with the junction, which gives false microamps. The wells use cards that `make wells` derives from the kit's file with only that resistance rescaled, and `signoff/pending` keeps this as a tool row.
 
