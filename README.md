@@ -41,8 +41,8 @@ The figures below come from `signoff sim` and `signoff run` runs of commit 7862d
 |---|---|---|---|---|
 | sfdr_typical, sfdr | ≥ 58 dB | 73.2 (tt), 68.3 (ss_cold), 74.1 (ss_hot), 78.2 (ff_cold) dB (stopped run) | all | met |
 | hold_sfdr (project row) | ≥ 66 dB | 82.1 (tt), 78.8 (ss_cold), 78.1 (ss_hot), 83.8 (ff_cold) dB (stopped run) | all | met |
-| hold_sfdr_low_bias, sfdr_low_bias (project rows) | ≥ 66 dB, ≥ 58 dB | see Operating conditions in the datasheet | ss_hot, 40 and 45 µA | met |
-| sfdr_high_bias, sink_headroom_high_bias (project rows) | ≥ 58 dB, ≥ 0.2 V | see Operating conditions in the datasheet | ss_cold, 55 and 60 µA | met |
+| hold_sfdr_low_bias, sfdr_low_bias (project rows) | ≥ 66 dB, ≥ 58 dB | hold nodes 64.8 dB at 40 µA, outputs 69.1 dB at 40 µA and 84.7 dB at 45 µA (CI run of 1da2e93) | ss_hot | hold nodes unmet at 40 µA, listed |
+| sfdr_high_bias, sink_headroom_high_bias (project rows) | ≥ 58 dB, ≥ 0.2 V | 67.4 dB and 0.2056 V at 55 µA, 66.4 dB at 60 µA (CI run of 1da2e93) | ss_cold | met |
 | power | ≤ 6 mW | 3.52 mW (stopped run) | tt | met |
 | sink_headroom | ≥ 0.2 V | 0.209 V (stopped run) | ss_cold | met |
 | feedthrough | ≤ −50 dB | −80.9 (tt), −81.0 (ss_cold), −80.1 (ss_hot), −80.9 (ff_cold) dB (stopped run) | all | met |

@@ -104,7 +104,7 @@ The spectrum is that of the 64 held differential samples of the sfdr bench at tt
 
 ## Operating conditions
 
-The rows above hold at the testbench's nominal conditions: ibias of 50 µA, an input common mode of 1.0 V, and a code found and read at the same temperature. A receiver sets looser conditions. The ibias figures below come from `signoff sim` runs of the sfdr bench on commit 14bf5c0 with the extracted core, before the clock block's edges were slowed and the comparator's input switches were added, and the project rows hold_sfdr_low_bias, sfdr_low_bias, sfdr_high_bias and sink_headroom_high_bias hold them in every run of `bash .ci/run`. One later run on the merged clock block (commit bc531db) read 76.2 dB at the outputs and 68.4 dB at the hold nodes at ss_hot with 40 µA, and 66.5 dB with 0.2022 V of headroom at ss_cold with 60 µA. The common-mode runs were made with the circuit of commit a3f15e6.
+The rows above hold at the testbench's nominal conditions: ibias of 50 µA, an input common mode of 1.0 V, and a code found and read at the same temperature. A receiver sets looser conditions. The ibias figures below come from `signoff sim` runs of the sfdr bench on commit 14bf5c0 with the extracted core, before the clock block's edges were slowed and the comparator's input switches were added, and the project rows hold_sfdr_low_bias, sfdr_low_bias, sfdr_high_bias and sink_headroom_high_bias hold them in every run of `bash .ci/run`. One later run on the merged clock block (commit bc531db) read 76.2 dB at the outputs and 68.4 dB at the hold nodes at ss_hot with 40 µA, and 66.5 dB with 0.2022 V of headroom at ss_cold with 60 µA. With the comparator's input switches added (CI run of commit 1da2e93), the hold nodes read 64.8 dB at ss_hot with 40 µA, under the 66 dB of row hold_sfdr_low_bias, which is listed, and 72.4 dB at 45 µA, with the outputs at 69.1 and 84.7 dB. Keep ibias at 45 µA or above until that row is met. The common-mode runs were made with the circuit of commit a3f15e6.
 
 | Condition | What was measured | Consequence for you |
 |---|---|---|
