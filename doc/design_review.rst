@@ -106,7 +106,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - SFDR at ss_hot rests on the followers' third harmonic cancelling the sampler's: the hold nodes read 67.0 dB, the outputs 75.2 dB at 50 µA, 64.3 dB at 45 µA and 57.2 dB at 40 µA.
      - serious
      - The follower's output, about 1.2 pF, slews at the follower's own current on a falling step, and what it has not recovered when the switch opens flows as gate current through the switch and the source into the hold node. The drawn pass and gate nets of the bootstrap delayed the switch by 0.23 ns, which left the follower less of the track phase. A 2 µm start device and an 8 µm pass device remove the delay, and the follower's current and width rose by a fifth, which keeps Vgs and the sink headroom.
-     - rows hold_sfdr, hold_sfdr_low_bias, sfdr_low_bias, sfdr_high_bias and sink_headroom_high_bias (run with ``signoff sim`` of the sfdr bench at every corner from 40 to 60 µA, extracted core: hold nodes at least 73.8 dB, outputs at least 66.5 dB); ``make hold-linearity`` (run, recorded in ``runs/hold_linearity.txt``)
+     - rows hold_sfdr, hold_sfdr_low_bias, sfdr_low_bias, sfdr_high_bias and sink_headroom_high_bias (run with ``signoff sim`` of the sfdr bench at every corner from 40 to 60 µA, extracted core: hold nodes at least 73.8 dB, outputs at least 66.5 dB, on 14bf5c0; the CI run of 1da2e93, with the comparator's input switches, read 64.8 dB at the hold nodes at ss_hot with 40 µA, listed in ``signoff/pending``); ``make hold-linearity`` (run, recorded in ``runs/hold_linearity.txt``)
    * - T2
      - The trim nulls the decision offset, but the idle comparator's own offset stays in the differential output that the ADC sees: −7.54 to +4.98 mV over the 20 tt seeds.
      - serious

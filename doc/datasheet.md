@@ -134,7 +134,7 @@ The device area is W × L of every MOS and w × l of every resistor and MIM capa
 
 ## Design review
 
-The plan was reviewed before design work, and each landing since has been reread and rerun. `doc/design_review.rst` keeps every finding with its fix and the run that covers it. Of R1 to R8, C1 and C2 and L1 to L8, every finding is fixed and covered by a row or a recorded run, except two that stay listed in `signoff/pending`: device stress at ff_cold (L2, 2.020 V against the 1.95 V rule, from edge overshoot on fast logic nodes at 1.89 V) and the margin on sink headroom (L3, 0.207 V against 0.2 V at ss_cold, with 0.232 V aimed at). Of the six findings of the review of the third landing, T1, T2 and T6 are fixed and covered by rows, and T3 is measured by the drift bench, with a flat step out of reach after three attempts. T4 (the model's agreement at ss_hot and ff_cold, 5.35 and 5.43 dB against 2 dB), the offset after a temperature change (3.87 mV in one seed) and T5 (device stress at ff_cold, now 2.009 V from 2.020 V) stay listed.
+The plan was reviewed before design work, and each landing since has been reread and rerun. `doc/design_review.rst` keeps every finding with its fix and the run that covers it. Of R1 to R8, C1 and C2 and L1 to L8, every finding is fixed and covered by a row or a recorded run, except two that stay listed in `signoff/pending`: device stress at ff_cold (L2, 2.020 V against the 1.95 V rule, from edge overshoot on fast logic nodes at 1.89 V) and the margin on sink headroom (L3, 0.207 V against 0.2 V at ss_cold, with 0.232 V aimed at). Of the six findings of the review of the third landing, T1, T2 and T6 are fixed and covered by rows (T1's hold nodes at 40 µA and ss_hot, 64.8 dB, slipped under 66 dB again when the comparator's input switches were added, and are listed), and T3 is measured by the drift bench, with a flat step out of reach after three attempts. T4 (the model's agreement at ss_hot and ff_cold, 5.35 and 5.43 dB against 2 dB), the offset after a temperature change (3.87 mV in one seed) and T5 (device stress at ff_cold, now 2.009 V from 2.020 V) stay listed.
 
 ## Not yet met
 
@@ -143,6 +143,7 @@ The plan was reviewed before design work, and each landing since has been reread
 | device stress at ff_cold (project row) | 2.009 V against 1.95 V | recorded attempts, listed in `signoff/pending` |
 | sink headroom margin (review finding L3) | 0.209 V, row met, 0.232 V aimed at | three recorded attempts, listed |
 | model agreement at ss_hot and ff_cold (project row) | 5.35 and 5.43 dB against 2 dB | review finding T4, the output stage's dynamics not yet in the model, listed |
+| hold nodes at ss_hot with ibias 40 µA (project row) | 64.8 dB against 66 dB | attempts recorded, listed |
 | offset after a temperature change (project row) | 3.87 mV against 3 mV in one of ten seeds | three recorded attempts at a flat step, listed, recalibration rule above |
 
 The kit's pw2dn and ps2dn diode cards write their series resistance so that ngspice leaves picohms in series with the junction, which gives false microamps. The wells use cards that `make wells` derives from the kit's file with only that resistance rescaled, and `signoff/pending` keeps this as a tool row.
