@@ -50,7 +50,7 @@ The figures below come from `signoff sim` and `signoff run` runs of commit 7862d
 | offset_typical, offset_corners (decision, with decision noise) | ≤ 3 mV | −2.1 to +2.9 mV over the 35 seeds (`signoff sim` on 78b727b); at most 1.9 mV over the first 12 tt seeds (stopped run) | all | met |
 | output_offset_typical, output_offset_corners (project rows) | ≤ 3 mV | −1.48 to +2.59 mV over the 35 seeds (`signoff sim` on 78b727b); at most 2.07 mV over the first 12 tt seeds (stopped run) | all | met |
 | calibration_typical, calibration_corners | ≤ 64 clocks | 18 clocks (stopped run) | all | met |
-| output_offset_after_temperature (project row) | ≤ 3 mV | 3.87 mV in ss_cold seed 2, the other nine 0.70 to 2.82 mV (`signoff sim` of the drift bench on 203a509) | ss_cold, ss_hot | unmet, listed |
+| output_offset_after_temperature (project row) | ≤ 3 mV | 3.29 mV in ss_cold seed 5, the other nine 0.01 to 1.80 mV (CI run of 1da2e93); 3.87 mV in seed 2 on 203a509 | ss_cold, ss_hot | unmet, listed |
 | model_agreement | ≤ 2 dB | 1.373 dB (model 74.61 dB, transistors 73.24 dB), `signoff sim` of the model bench | tt | met |
 | model_agreement_corners (project row) | ≤ 2 dB | 1.722 (ss_cold), 5.349 (ss_hot), 5.426 (ff_cold) dB, `signoff sim` of the model bench | other corners | unmet at ss_hot and ff_cold, listed |
 | sndr_model (model) | printed, 56 dB stretch | 62.4 dB, `signoff sim` of the model bench | tt | printed |
