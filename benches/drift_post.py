@@ -11,17 +11,11 @@ import offset_post  # noqa: E402
 
 PERIOD = 4e-9
 RELEASE = 125e-9
-READ_BEFORE_TRACK = 100e-12
 # calibration record: idle clocks after done at the first temperature
 CALIBRATED_CLOCKS = (50, 51, 52)
 # second record: idle clocks, then hold_cmp high from 56 ns and the ramp from clock 15
 IDLE_CLOCKS = (10, 11, 12)
 RAMP_FIRST_CLOCK = 15
-RAMP_LEVELS = 61
-
-
-def read_instants(clocks):
-    return [(clock + 1) * PERIOD - READ_BEFORE_TRACK for clock in clocks]
 
 
 def analyse(calibration, second, vdd):
@@ -34,19 +28,10 @@ def analyse(calibration, second, vdd):
     if CALIBRATED_CLOCKS[0] * PERIOD < done_at:
         raise measure.MeasureError("calibration ended after the clocks read for its output")
     cal_clocks = math.ceil((done_at - RELEASE) / PERIOD)
-    calibrated = measure.sample_at(time, wave["outp"] - wave["outn"], read_instants(CALIBRATED_CLOCKS))
+    calibrated = offset_post.held_outputs(time, wave, CALIBRATED_CLOCKS)
 
     time, wave = second
-    levels = [-6e-3 + 0.2e-3 * index for index in range(RAMP_LEVELS)]
-    ramp_clocks = range(RAMP_FIRST_CLOCK, RAMP_FIRST_CLOCK + RAMP_LEVELS)
-    ramp_read = measure.sample_at(time, wave["ramp"], read_instants(ramp_clocks))
-    if np.max(np.abs(ramp_read - levels)) > 1e-6:
-        raise measure.MeasureError("the ramp in the record is not the one expected")
-    decisions = measure.sample_at(time, wave["dec"], read_instants(ramp_clocks)) > vdd / 2
-    decision = -offset_post.ramp_balance(levels, decisions)
-    outputs = measure.sample_at(time, wave["outp"] - wave["outn"], read_instants(ramp_clocks))
-    idle = measure.sample_at(time, wave["outp"] - wave["outn"], read_instants(IDLE_CLOCKS))
-    output, gain = offset_post.output_offset(idle, levels, outputs)
+    decision, output, gain = offset_post.ramp_offsets(time, wave, vdd, RAMP_FIRST_CLOCK, IDLE_CLOCKS)
     return cal_clocks, float(np.mean(calibrated)) / gain, decision, output, gain
 
 

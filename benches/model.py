@@ -36,7 +36,8 @@ FOLLOWER_LOW, FOLLOWER_HIGH = 0.7, 1.3
 
 # Comparator trim step at the hold nodes (mV), from the comparator bench at each corner
 # (signoff sim on commit 408c6b2). The model bench does not simulate the comparator's trim,
-# which its records never use, and the logic's testbench takes the step from here.
+# which its records never use. The typical parameter file, which the logic's testbench
+# reads, takes the step from here.
 COMPARATOR_TRIM_STEP_MV = {"tt": 0.49851, "ss_cold": 0.544394, "ss_hot": 0.675841, "ff_cold": 0.390625}
 
 SHORT_SAMPLES, SHORT_CYCLES = 64, 31

@@ -31,16 +31,20 @@ def ramp_balance(levels, decisions):
     raise measure.MeasureError("the decision never turns to 1 on the ramp")
 
 
+def read_instants(clocks):
+    """Instant just before the next track, for each clock."""
+    return [(clock + 1) * PERIOD - READ_BEFORE_TRACK for clock in clocks]
+
+
 def ramp_decisions(time, wave, vdd, first_clock, count):
     """Decision latched in each clock of a ramp, read just before the next track."""
-    instants = [(first_clock + index + 1) * PERIOD - READ_BEFORE_TRACK for index in range(count)]
+    instants = read_instants(range(first_clock, first_clock + count))
     return measure.sample_at(time, wave["dec"], instants) > vdd / 2
 
 
 def held_outputs(time, wave, clocks):
     """Differential output held in each clock, read just before the next track."""
-    instants = [(clock + 1) * PERIOD - READ_BEFORE_TRACK for clock in clocks]
-    return measure.sample_at(time, wave["outp"] - wave["outn"], instants)
+    return measure.sample_at(time, wave["outp"] - wave["outn"], read_instants(clocks))
 
 
 def output_offset(idle_outputs, ramp_levels, ramp_outputs):
@@ -53,6 +57,20 @@ def output_offset(idle_outputs, ramp_levels, ramp_outputs):
     if not 0.5 < gain < 1.2:
         raise measure.MeasureError(f"the outputs follow the ramp with a gain of {gain:.3f}")
     return float(np.mean(idle_outputs)) / gain, float(gain)
+
+
+def ramp_offsets(time, wave, vdd, first_clock, idle_clocks):
+    """Decision offset on the fine ramp from first_clock, and the outputs held in the idle
+    clocks referred to the input through the gain fitted on the same ramp, in volts, with
+    that gain."""
+    levels = [-6e-3 + 0.2e-3 * index for index in range(AFTER_LEVELS)]
+    clocks = range(first_clock, first_clock + AFTER_LEVELS)
+    if np.max(np.abs(measure.sample_at(time, wave["ramp"], read_instants(clocks)) - levels)) > 1e-6:
+        raise measure.MeasureError("the ramp in the record is not the one expected")
+    decision = -ramp_balance(levels, ramp_decisions(time, wave, vdd, first_clock, AFTER_LEVELS))
+    output, gain = output_offset(held_outputs(time, wave, idle_clocks), levels,
+                                 held_outputs(time, wave, clocks))
+    return decision, output, gain
 
 
 def analyse(time, wave, vdd):
@@ -69,19 +87,10 @@ def analyse(time, wave, vdd):
         raise measure.MeasureError("fewer than four idle clocks between done and hold_cmp")
     idle = measure.count_pulses(time, wave["strobe"], vdd / 2, done_at, HOLD_CMP_RISE)
 
-    after_levels = [-6e-3 + 0.2e-3 * index for index in range(AFTER_LEVELS)]
-    after = -ramp_balance(after_levels, ramp_decisions(time, wave, vdd, AFTER_FIRST_CLOCK, AFTER_LEVELS))
-
-    # held outputs in the idle clocks, against the ramp's own levels
+    # decision on the fine ramp, and held outputs in the idle clocks against it
     if OUTPUT_CLOCKS[0] * PERIOD < done_at or (OUTPUT_CLOCKS[-1] + 1) * PERIOD > HOLD_CMP_RISE:
         raise measure.MeasureError("the output offset's clocks are not idle")
-    ramp_clocks = range(AFTER_FIRST_CLOCK, AFTER_FIRST_CLOCK + AFTER_LEVELS)
-    ramp_read = held_outputs(time, wave, ramp_clocks)
-    ramp_levels = measure.sample_at(time, wave["ramp"], [(clock + 1) * PERIOD - READ_BEFORE_TRACK
-                                                        for clock in ramp_clocks])
-    if np.max(np.abs(ramp_levels - after_levels)) > 1e-6:
-        raise measure.MeasureError("the ramp in the record is not the one expected")
-    output, gain = output_offset(held_outputs(time, wave, OUTPUT_CLOCKS), after_levels, ramp_read)
+    after, output, gain = ramp_offsets(time, wave, vdd, AFTER_FIRST_CLOCK, OUTPUT_CLOCKS)
     return before, cal_clocks, idle, after, output, gain
 
 
