@@ -110,6 +110,16 @@ def simulate(bench, arguments):
     return bench, result.returncode, lines
 
 
+def verdicts(results, benches):
+    """Record lines for each bench: its verdict, then what signoff sim printed."""
+    out = []
+    for bench, status, lines in results:
+        verdict = "every row met" if status == 0 else "a row missed or a run failed"
+        out.append(f"{bench} ({benches[bench]}): {verdict}")
+        out += [f"  {line}" for line in lines]
+    return out
+
+
 def main():
     write_config()
     with ThreadPoolExecutor(max_workers=len(BENCHES)) as pool:
@@ -121,16 +131,10 @@ def main():
     out += ["| corner | process | vdd | temp | res and cap |", "|---|---|---|---|---|"]
     out += [f"| {c['name']} | {c['process']} | {c['vdd']} | {c['temp']} | {c['res']} |" for c in CORNERS]
     out.append("")
-    for bench, status, lines in results:
-        verdict = "every row met" if status == 0 else "a row missed or a run failed"
-        out.append(f"{bench} ({BENCHES[bench]}): {verdict}")
-        out += [f"  {line}" for line in lines]
+    out += verdicts(results, BENCHES)
     out += ["", f"Bias current 20 % off ({BIAS_CURRENTS}) at the locked corners ({BIAS_CORNERS}), "
             f"signoff sim on {CONFIG}, one nominal run each.", ""]
-    for bench, status, lines in bias_results:
-        verdict = "every row met" if status == 0 else "a row missed or a run failed"
-        out.append(f"{bench} ({BIAS_BENCHES[bench]}): {verdict}")
-        out += [f"  {line}" for line in lines]
+    out += verdicts(bias_results, BIAS_BENCHES)
     with open(os.path.join(ROOT, RECORD), "w") as handle:
         handle.write("\n".join(out) + "\n")
     print("\n".join(out))
