@@ -29,7 +29,7 @@ bramp ramp 0 v={v(second) * (time < ramp_start ? 0 : -6m + 0.2m*floor((time - ra
 
 * decision noise during calibration, as in the offset bench
 .param noise=1 lane_noise=0.225m comparator_noise=1.44u
-.param noise_start=125n noise_end=198.5n
+.param noise_start=125n noise_end=278.5n
 vlanenoise lanenoise 0 dc 0 trrandom(2 {period} 0.503n 1 0)
 vcomparatornoise comparatornoise 0 dc 0 trrandom(2 {period} 0.503n 1 0)
 bnoisewindow noisewindow 0 v={noise*(1 - v(second))*(time > noise_start)*(time < noise_end)}
@@ -51,7 +51,7 @@ set num_threads=1
 save v(done) v(xdut.dec) v(outp) v(outn) v(xdut.strobe) v(noisewindow) v(celsius)
 + v(xdut.trimb5) v(xdut.trimb4) v(xdut.trimb3) v(xdut.trimb2) v(xdut.trimb1) v(xdut.trimb0) v(xdut.done_b)
 + v(xdut.ctrimb5) v(xdut.ctrimb4) v(xdut.ctrimb3) v(xdut.ctrimb2) v(xdut.ctrimb1) v(xdut.ctrimb0)
-tran 10p 216n 0 10p
+tran 10p 296n 0 10p
 meas tran decision_noise max v(noisewindow)
 let calibrated_c = v(celsius)[0]
 echo "calibrated_c = $&calibrated_c"

@@ -12,10 +12,13 @@ import offset_post  # noqa: E402
 PERIOD = 4e-9
 RELEASE = 125e-9
 # calibration record: idle clocks after done at the first temperature
-CALIBRATED_CLOCKS = (50, 51, 52)
+CALIBRATED_CLOCKS = (70, 71, 72)
 # second record: idle clocks, then hold_cmp high from 56 ns and the ramp from clock 15
 IDLE_CLOCKS = (10, 11, 12)
 RAMP_FIRST_CLOCK = 15
+# a wider ramp than the offset bench's, for the larger offsets after the move
+RAMP_LOW = -6e-3
+RAMP_LEVELS = 61
 
 
 def analyse(calibration, second, vdd):
@@ -31,7 +34,8 @@ def analyse(calibration, second, vdd):
     calibrated = offset_post.held_outputs(time, wave, CALIBRATED_CLOCKS)
 
     time, wave = second
-    decision, output, gain = offset_post.ramp_offsets(time, wave, vdd, RAMP_FIRST_CLOCK, IDLE_CLOCKS)
+    decision, output, gain = offset_post.ramp_offsets(time, wave, vdd, RAMP_FIRST_CLOCK, IDLE_CLOCKS,
+                                                        RAMP_LOW, RAMP_LEVELS)
     return cal_clocks, float(np.mean(calibrated)) / gain, decision, output, gain
 
 

@@ -113,3 +113,16 @@ def count_pulses(time, signal, threshold, start, stop):
     inside = (time >= start) & (time <= stop)
     level = signal[inside] >= threshold
     return int(np.count_nonzero(level[1:] & ~level[:-1]))
+
+
+def crossings(time, signal, threshold, start, stop):
+    """Instants within [start, stop] at which a signal crosses a threshold either way."""
+    above = signal >= threshold
+    found = []
+    for index in np.flatnonzero(above[1:] != above[:-1]) + 1:
+        t0, t1 = time[index - 1], time[index]
+        v0, v1 = signal[index - 1], signal[index]
+        instant = float(t0 + (threshold - v0) * (t1 - t0) / (v1 - v0))
+        if start <= instant <= stop:
+            found.append(instant)
+    return found

@@ -34,12 +34,6 @@ HOLD_AFTER = 31.6e-9
 # follower fit range, the hold nodes' swing with margin
 FOLLOWER_LOW, FOLLOWER_HIGH = 0.7, 1.3
 
-# Comparator trim step at the hold nodes (mV), from the comparator bench at each corner
-# (signoff sim on commit 408c6b2). The model bench does not simulate the comparator's trim,
-# which its records never use. The typical parameter file, which the logic's testbench
-# reads, takes the step from here.
-COMPARATOR_TRIM_STEP_MV = {"tt": 0.49851, "ss_cold": 0.544394, "ss_hot": 0.675841, "ff_cold": 0.390625}
-
 SHORT_SAMPLES, SHORT_CYCLES = 64, 31
 LONG_SAMPLES, LONG_CYCLES = 8192, 3967
 LONG_SEED = 1
@@ -182,6 +176,18 @@ def output_figures(env):
     return hold, (outp + outn) / 2, values
 
 
+def comparator_step(env):
+    """Comparator trim step at the hold nodes, the mean over its codes."""
+    text = ngspice(env, write_deck(env, "benches/model_comparator.sp", "comparator.sp"))
+    found = re.findall(r"^cmp_trim_step_mv = (\S+)$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"comparator.log prints cmp_trim_step_mv {len(found)} times")
+    step = float(found[0]) * 1e-3
+    if not step > 0:
+        raise BenchError(f"the comparator trim runs the wrong way, step {step * 1e3:.4f} mV")
+    return step
+
+
 def fit(levels, values, order):
     """Polynomial about the fit centre, lowest order first, and its worst residual."""
     offset = np.asarray(levels) - FIT_CENTRE_V
@@ -249,6 +255,7 @@ def main():
     # block simulations
     resistance, pedestal, feedthrough, capacitance = sampler_figures(env)
     hold, follower, output = output_figures(env)
+    comparator_trim_step = comparator_step(env)
     window = (hold >= FOLLOWER_LOW) & (hold <= FOLLOWER_HIGH)
     resistance_fit, resistance_error = fit(LEVEL_VALUES, resistance, 3)
     pedestal_fit, pedestal_error = fit(LEVEL_VALUES, pedestal, 3)
@@ -265,6 +272,7 @@ def main():
     print(f"feedthrough_db = {20 * np.log10(max(abs(feedthrough), 1e-12)):.2f}")
     print(f"follower_gain = {gain:.4f}")
     print(f"trim_step_mv = {trim_step * 1e3:.4f}")
+    print(f"cmp_trim_step_mv = {comparator_trim_step * 1e3:.4f}")
     print(f"noise_uv = {noise * 1e6:.2f}")
     log(f"worst fit residuals: on-resistance {resistance_error:.3f} ohm, pedestal "
         f"{pedestal_error * 1e6:.1f} uV, follower {follower_error * 1e6:.1f} uV")
@@ -277,9 +285,7 @@ def main():
     figures.update({f"FOLLOWER_{order}": value for order, value in enumerate(follower_fit)})
     figures["TRIM_STEP_V"] = trim_step
     figures["NOISE_RMS_V"] = noise
-    if env["corner"] not in COMPARATOR_TRIM_STEP_MV:
-        raise BenchError(f"no comparator trim step is recorded for corner {env['corner']}")
-    figures["CMP_TRIM_STEP_V"] = COMPARATOR_TRIM_STEP_MV[env["corner"]] * 1e-3 * gain
+    figures["CMP_TRIM_STEP_V"] = comparator_trim_step * gain
     write_parameters(env, figures)
     short = model_record(env, SHORT_SAMPLES, SHORT_CYCLES, 0.0, "model_short")
     long = model_record(env, LONG_SAMPLES, LONG_CYCLES, 1.0, "model_long")

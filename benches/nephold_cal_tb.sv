@@ -89,9 +89,9 @@ module nephold_cal_tb;
         .dec        (dec)
     );
 
-    // Turn the first of three votes on the voted bit 0 into a wrong decision,
+    // Turn the first of three votes on each voted bit into a wrong decision,
     // which the majority must outvote
-    assign dec_seen = dec ^ (flipping & |(logic_under_test.trial & 6'b000001)
+    assign dec_seen = dec ^ (flipping & |(logic_under_test.trial & logic_under_test.VOTED)
                                      & (logic_under_test.votes == 2'd0));
 
     // Clock high for track

@@ -16,7 +16,7 @@ rclock clocksource clk 50
 
 xloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-xdut vinp vinn outp outn clk ibias rst_n hold_cmp done vdd vss nephold_top
+xdut vinp vinn outp outn clk ibias rst_n hold_cmp done code5 code4 code3 code2 code1 code0 vdd vss nephold_top
 vreset rst_n 0 0
 vholdcmp hold_cmp 0 0
 

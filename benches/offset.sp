@@ -2,12 +2,12 @@ Nephold offset before and after trim
 .include $ROOT/benches/harness.inc
 
 * shorted inputs at 1.0 V plus a bench differential ramp
-* In reset, clocks 4 to 28 step from -24 mV by 2 mV a clock. After calibration, clocks 55 to 115
-* step from -6 mV by 0.2 mV a clock. Each level changes 0.5 ns into track.
-.param before_start=16.5n before_end=124.5n after_start=220.5n
+* In reset, clocks 4 to 28 step from -24 mV by 2 mV a clock. After calibration, clocks 75 to 115
+* step from -4 mV by 0.2 mV a clock. Each level changes 0.5 ns into track.
+.param before_start=16.5n before_end=124.5n after_start=300.5n
 bramp ramp 0 v={time < before_end
 + ? -24m + 2m*min(max(floor((time - before_start)/period), 0), 24)
-+ : (time < after_start ? 0 : -6m + 0.2m*floor((time - after_start)/period))}
++ : (time < after_start ? 0 : -4m + 0.2m*floor((time - after_start)/period))}
 
 * decision noise during calibration, off with noise=0
 * Each clock draws a fresh input-referred lane noise and a fresh comparator noise, both
@@ -17,7 +17,7 @@ bramp ramp 0 v={time < before_end
 * errs high at the others.
 * The values change 3 ps after the ramp's levels, off the clock's breakpoints.
 .param noise=1 lane_noise=0.225m comparator_noise=1.44u
-.param noise_start=125n noise_end=198.5n
+.param noise_start=125n noise_end=278.5n
 vlanenoise lanenoise 0 dc 0 trrandom(2 {period} 0.503n 1 0)
 vcomparatornoise comparatornoise 0 dc 0 trrandom(2 {period} 0.503n 1 0)
 bnoisewindow noisewindow 0 v={noise*(time > noise_start)*(time < noise_end)}
@@ -29,7 +29,7 @@ esourcen sourcen 0 vol={vcm - v(differential)/2}
 
 * comparator strobed in reset, idle after calibration, strobed again for the last ramp
 vreset rst_n 0 pwl(0 0 {trelease} 0 {trelease+edge} {vdd})
-vholdcmp hold_cmp 0 pwl(0 {vdd} 124.5n {vdd} {124.5n+edge} 0 216n 0 {216n+edge} {vdd})
+vholdcmp hold_cmp 0 pwl(0 {vdd} 124.5n {vdd} {124.5n+edge} 0 296n 0 {296n+edge} {vdd})
 
 .control
 set num_threads=1

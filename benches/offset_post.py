@@ -9,16 +9,20 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
 PERIOD = 4e-9
+# sampling edge, the middle of the clock's 40 ps fall
+FALLING_EDGE = PERIOD / 2 + 20e-12
 RELEASE = 125e-9
-HOLD_CMP_RISE = 216e-9
+HOLD_CMP_RISE = 296e-9
 BEFORE_FIRST_CLOCK = 4
 BEFORE_LEVELS = 25
-AFTER_FIRST_CLOCK = 55
-AFTER_LEVELS = 61
+AFTER_FIRST_CLOCK = 75
+# fine ramp from -4 mV by 0.2 mV a clock
+AFTER_LOW = -4e-3
+AFTER_LEVELS = 41
 IDLE_CLOCKS = 4
 READ_BEFORE_TRACK = 100e-12
 # idle clocks whose held outputs give the output offset, after the centring cell has settled
-OUTPUT_CLOCKS = (50, 51, 52)
+OUTPUT_CLOCKS = (70, 71, 72)
 
 
 def ramp_balance(levels, decisions):
@@ -59,15 +63,25 @@ def output_offset(idle_outputs, ramp_levels, ramp_outputs):
     return float(np.mean(idle_outputs)) / gain, float(gain)
 
 
-def ramp_offsets(time, wave, vdd, first_clock, idle_clocks):
+def decision_arrivals(time, dec, vdd, start, stop):
+    """Latest and earliest time from the sampling edge to dec crossing vdd/2, over the
+    decisions that change dec within [start, stop]."""
+    arrivals = [instant - (np.floor((instant - FALLING_EDGE) / PERIOD) * PERIOD + FALLING_EDGE)
+                for instant in measure.crossings(time, dec, vdd / 2, start, stop)]
+    if not arrivals:
+        raise measure.MeasureError("dec never changed during the search")
+    return max(arrivals), min(arrivals)
+
+
+def ramp_offsets(time, wave, vdd, first_clock, idle_clocks, low=AFTER_LOW, count=AFTER_LEVELS):
     """Decision offset on the fine ramp from first_clock, and the outputs held in the idle
     clocks referred to the input through the gain fitted on the same ramp, in volts, with
     that gain."""
-    levels = [-6e-3 + 0.2e-3 * index for index in range(AFTER_LEVELS)]
-    clocks = range(first_clock, first_clock + AFTER_LEVELS)
+    levels = [low + 0.2e-3 * index for index in range(count)]
+    clocks = range(first_clock, first_clock + count)
     if np.max(np.abs(measure.sample_at(time, wave["ramp"], read_instants(clocks)) - levels)) > 1e-6:
         raise measure.MeasureError("the ramp in the record is not the one expected")
-    decision = -ramp_balance(levels, ramp_decisions(time, wave, vdd, first_clock, AFTER_LEVELS))
+    decision = -ramp_balance(levels, ramp_decisions(time, wave, vdd, first_clock, count))
     output, gain = output_offset(held_outputs(time, wave, idle_clocks), levels,
                                  held_outputs(time, wave, clocks))
     return decision, output, gain
@@ -86,12 +100,13 @@ def analyse(time, wave, vdd):
     if HOLD_CMP_RISE - done_at < IDLE_CLOCKS * PERIOD:
         raise measure.MeasureError("fewer than four idle clocks between done and hold_cmp")
     idle = measure.count_pulses(time, wave["strobe"], vdd / 2, done_at, HOLD_CMP_RISE)
+    latest, earliest = decision_arrivals(time, wave["dec"], vdd, RELEASE, done_at)
 
     # decision on the fine ramp, and held outputs in the idle clocks against it
     if OUTPUT_CLOCKS[0] * PERIOD < done_at or (OUTPUT_CLOCKS[-1] + 1) * PERIOD > HOLD_CMP_RISE:
         raise measure.MeasureError("the output offset's clocks are not idle")
     after, output, gain = ramp_offsets(time, wave, vdd, AFTER_FIRST_CLOCK, OUTPUT_CLOCKS)
-    return before, cal_clocks, idle, after, output, gain
+    return before, cal_clocks, idle, after, output, gain, latest, earliest
 
 
 def main():
@@ -99,7 +114,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     time, wave = measure.load_wrdata(os.path.join(folder, "offset.txt"),
                                      ["dec", "done", "strobe", "ramp", "outp", "outn"])
-    before, cal_clocks, idle, offset, output, gain = analyse(time, wave, vdd)
+    before, cal_clocks, idle, offset, output, gain, latest, earliest = analyse(time, wave, vdd)
     print(f"offset_before_mv = {before * 1e3:.2f}")
     print(f"cal_clocks = {cal_clocks}")
     print(f"idle_strobes = {idle}")
@@ -108,6 +123,8 @@ def main():
     print(f"output_offset_mv = {abs(output) * 1e3:.3f}")
     print(f"output_offset_signed_mv = {output * 1e3:.3f}")
     print(f"follower_gain = {gain:.4f}")
+    print(f"dec_arrival_ns = {latest * 1e9:.4f}")
+    print(f"dec_earliest_ns = {earliest * 1e9:.4f}")
 
 
 if __name__ == "__main__":

@@ -2,10 +2,16 @@ Nephold SFDR, power and headroom
 .include $ROOT/benches/harness.inc
 .include $ROOT/benches/charge.inc
 
-* quiet inputs until the sine starts at clock 51
-.param tsine=204n
-vsourcep sourcep 0 dc {vcm} sin({vcm} {amp} {fin} {tsine} 0 0)
-vsourcen sourcen 0 dc {vcm} sin({vcm} {-amp} {fin} {tsine} 0 0)
+* quiet inputs until the sine starts at clock 70
+.param tsine=280n
+vsourcep sourcep calibratep dc 0 sin(0 {amp} {fin} {tsine} 0 0)
+vsourcen sourcen calibraten dc 0 sin(0 {-amp} {fin} {tsine} 0 0)
+
+* differential offset during calibration only, to trim the lane away from midscale
+* It is removed in the last clock before the sine, well after done has risen.
+.param trim_offset=0
+vcalibratep calibratep 0 pwl(0 {vcm+trim_offset/2} {tsine-4n} {vcm+trim_offset/2} {tsine-4n+edge} {vcm})
+vcalibraten calibraten 0 pwl(0 {vcm-trim_offset/2} {tsine-4n} {vcm-trim_offset/2} {tsine-4n+edge} {vcm})
 
 * comparator only in calibration
 vreset rst_n 0 pwl(0 0 {trelease} 0 {trelease+edge} {vdd})
@@ -20,7 +26,7 @@ option interp
 
 * every node, for device stress from power-up
 save all
-tran 10p 494n 0 10p
+tran 10p 572n 0 10p
 write sfdr.raw
 .endc
 .end

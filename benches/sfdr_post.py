@@ -9,8 +9,8 @@ import measure  # noqa: E402
 import stress  # noqa: E402
 
 PERIOD = 4e-9
-SINE_CLOCK = 51
-FIRST_SAMPLE = 59
+SINE_CLOCK = 70
+FIRST_SAMPLE = 78
 SAMPLES = 64
 FUNDAMENTAL_BIN = 31
 READ_BEFORE_TRACK = 100e-12
@@ -30,6 +30,10 @@ def main():
     done_at = measure.first_rise(time, wave["done"], vdd / 2)
     if done_at is None or done_at > SINE_CLOCK * PERIOD:
         raise measure.MeasureError("done was not high when the sine started")
+
+    # read the lane's code at the end of the record, each bit from its buffer
+    bits = [stress.node(raw, f"code{bit}")[-1] > vdd / 2 for bit in range(6)]
+    print(f"trim_code = {sum(int(bit) << index for index, bit in enumerate(bits))}")
 
     # read each held sample before the next track
     clocks = range(FIRST_SAMPLE, FIRST_SAMPLE + SAMPLES)

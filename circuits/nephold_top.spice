@@ -1,7 +1,7 @@
 * nephold top level
 .include $ROOT/circuits/nephold_core.spice
 .include $ROOT/circuits/nephold_cal_io.spice
-.subckt nephold_top vinp vinn outp outn clk ibias rst_n hold_cmp done vdd vss
+.subckt nephold_top vinp vinn outp outn clk ibias rst_n hold_cmp done trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
 
 * clock phases and comparator strobe
 xclocks clk cmp_en phi_t phi_tb phi_b strobe vdd vss nephold_clocks

@@ -21,10 +21,10 @@ export FAST_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # Small die
-# A 40 um core holds the 45 cells at about 42 % utilization and still spans
+# A 50 um core holds the 117 cells at about 55 % utilization and still spans
 # a met4 and a met5 stripe of the platform's grid.
-export DIE_AREA = 0 0 50 50
-export CORE_AREA = 5 5 45 45
+export DIE_AREA = 0 0 60 60
+export CORE_AREA = 5 5 55 55
 
 # Leave the ports unbuffered
 # Every output already drives a kit inverter pair in nephold_cal_io, and a port

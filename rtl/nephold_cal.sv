@@ -12,14 +12,13 @@ module nephold_cal (
     output logic       done
 );
 
-    // Bit 0 of each search takes the majority of three decisions, because one
-    // decision there is within the decision noise of the threshold. Voting more
-    // bits would push done past clock 19 after the release, where the sfdr
-    // bench's sine starts.
-    localparam logic [5:0] VOTED = 6'b000001;
+    // Bits 2 to 0 of each search take the majority of three decisions, because
+    // their steps are within a few rms of the decision noise.
+    localparam logic [5:0] VOTED = 6'b000111;
 
     logic [1:0] release_sync;
     logic       enable_search;
+    logic       waiting;
     logic [5:0] trial;
     logic [1:0] votes;
     logic [1:0] ones;
@@ -33,6 +32,12 @@ module nephold_cal (
     logic [5:0] kept;
     logic [5:0] cleared;
     logic [5:0] next_code;
+    logic [1:0] next_ones;
+
+    // Keep both outcomes as nets of their own, so that synthesis leaves dec on
+    // the last select before the flops
+    (* keep *) logic [5:0] code_if_one;
+    (* keep *) logic [5:0] code_if_zero;
 
     // Enable the comparator for the search or the test input
     assign searching = release_sync[1] & ~done;
@@ -41,7 +46,10 @@ module nephold_cal (
     // Count the votes on the bit under trial
     assign voted     = |(trial & VOTED);
     assign last_vote = ~voted | (votes == 2'd2);
-    assign finishing = searching & last_vote & ~cmp_short & trial[0];
+    // Bit 0 is voted, so the lane's search ends on the edge after its second vote.
+    // Reading only the vote count keeps this path short, because the enable flop
+    // takes it from the falling edge within half a cycle.
+    assign finishing = ~cmp_short & trial[0] & (votes == 2'd2);
 
     // Settle every outcome before dec arrives, so dec only selects
     // A decision of 1 means outp is above outn (or, shorted, that the comparator
@@ -52,12 +60,20 @@ module nephold_cal (
     assign code          = cmp_short ? cmp_trim : trim;
     assign kept          = code | (trial >> 1);
     assign cleared       = (code & ~trial) | (trial >> 1);
-    assign next_code     = (dec ? clear_if_one : clear_if_zero) ? cleared : kept;
+    assign code_if_one   = clear_if_one ? cleared : kept;
+    assign code_if_zero  = clear_if_zero ? cleared : kept;
+    assign next_code     = dec ? code_if_one : code_if_zero;
+    assign next_ones     = dec ? ones + 2'd1 : ones;
 
     // Synchronise the release, trim the comparator with its inputs shorted, then the lane
-    always_ff @(posedge clk or negedge rst_n) begin
+    // The search runs on the sampling edge, the fall of clk. dec arrives up to 2 ns
+    // after one sampling edge and is read on the next, which leaves the rising edge
+    // too little of the cycle. A new code is sampled first one edge after it is set,
+    // so each trial waits one clock and then reads one decision a clock.
+    always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             release_sync <= 2'b00;
+            waiting      <= 1'b1;
             trial        <= 6'b100000;
             votes        <= 2'd0;
             ones         <= 2'd0;
@@ -70,12 +86,15 @@ module nephold_cal (
             if (release_sync == 2'b01)
                 cmp_short <= 1'b1;
             if (searching) begin
-                if (!last_vote) begin
+                if (waiting) begin
+                    waiting <= 1'b0;
+                end else if (!last_vote) begin
                     votes <= votes + 2'd1;
-                    ones  <= ones + {1'b0, dec};
+                    ones  <= next_ones;
                 end else begin
-                    votes <= 2'd0;
-                    ones  <= 2'd0;
+                    waiting <= 1'b1;
+                    votes   <= 2'd0;
+                    ones    <= 2'd0;
                     if (cmp_short) begin
                         cmp_trim  <= next_code;
                         trial     <= trial[0] ? 6'b100000 : trial >> 1;
@@ -91,8 +110,8 @@ module nephold_cal (
     end
 
     // Copy searching into a flop of its own for the enable output
-    // The enable must settle within the 2 ns that the port leaves, and done's flop,
-    // loaded by the whole search, took 0.96 ns to switch at the slow corner.
+    // It changes on the rising edge, so that the strobe, which follows the falling
+    // edge, never sees it move.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             enable_search <= 1'b0;

@@ -206,3 +206,39 @@ def test_sndr_rejects_a_record_without_the_tone():
         measure.sndr_db(rng.normal(size=64) + 0.01 * np.sin(2 * np.pi * 31 * np.arange(64) / 64), 31)
     with pytest.raises(measure.MeasureError):
         measure.sndr_db(coherent_tone(50.0), 40)
+
+
+def dec_wave(changes, vdd=1.8, stop=40e-9):
+    """dec on a 1 ps grid, flipping at each given instant with a 20 ps edge."""
+    time = np.arange(0.0, stop, 1e-12)
+    level = np.zeros_like(time)
+    state = 0.0
+    for instant in changes:
+        state = vdd - state
+        level = np.where(time >= instant, state, level)
+    return time, level
+
+
+def test_crossings_are_read_both_ways():
+    print("dec rises at 3.0 ns and falls at 7.5 ns")
+    time, dec = dec_wave([3.0e-9, 7.5e-9])
+    found = measure.crossings(time, dec, 0.9, 0.0, 40e-9)
+    assert found == pytest.approx([3.0e-9, 7.5e-9], abs=2e-12)
+    assert measure.crossings(time, dec, 0.9, 4e-9, 40e-9) == pytest.approx([7.5e-9], abs=2e-12)
+
+
+def test_decision_arrival_from_the_sampling_edge_in_either_order():
+    print("decisions 1.40 and 0.70 ns after the falling edge, then the reverse")
+    edges = [offset_post.FALLING_EDGE + clock * offset_post.PERIOD for clock in (1, 4)]
+    for first, second in ((1.40e-9, 0.70e-9), (0.70e-9, 1.40e-9)):
+        time, dec = dec_wave([edges[0] + first, edges[1] + second])
+        latest, earliest = offset_post.decision_arrivals(time, dec, 1.8, 0.0, 40e-9)
+        assert latest == pytest.approx(1.40e-9, abs=2e-12)
+        assert earliest == pytest.approx(0.70e-9, abs=2e-12)
+
+
+def test_decision_arrival_needs_a_decision():
+    print("dec never moves in the search window")
+    time, dec = dec_wave([30e-9])
+    with pytest.raises(measure.MeasureError):
+        offset_post.decision_arrivals(time, dec, 1.8, 0.0, 20e-9)
