@@ -5,7 +5,6 @@
 * The sinks and the DAC reference mirror it 14.3 and 2.8 times, a fifth more than 12 and 2.35,
 * so that the followers recover from a falling step before the switch opens (nephold_follower).
 XMd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=26.8 l=1 nf=4 as=3.89 ad=3.89 ps=27.96 pd=27.96
-Cwire_ibias ibias vss 5f
 * isolate the diode from the sink gates
 XRlink ibias nbias vss sky130_fd_pr__res_high_po w=0.69 l=1.5
 
@@ -16,7 +15,4 @@ XMr pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=75.2 l=1 nf=16 as=10.9 ad=10.9
 
 * PMOS diode, sixteen DAC unit cells in parallel (8/1.5 each)
 XMp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=1.5 nf=16 as=18.6 ad=18.6 ps=146.4 pd=146.4
-
-Cwire_nbias nbias vss 20f
-Cwire_pbias pbias vss 10f
 .ends

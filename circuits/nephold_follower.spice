@@ -15,8 +15,4 @@ XMf vdd hold out out sky130_fd_pr__nfet_01v8_lvt w=440 l=0.15 nf=44 as=63.8 ad=6
 * 1.9 uA/um at L 1 gives Vdsat near 0.11 V at ss_cold, inside the 0.2 V headroom.
 * The 384 um2 of gate keep its flicker noise, the largest output term at L 0.5, to a third.
 XMs out nbias vss vss sky130_fd_pr__nfet_01v8 w=384 l=1 nf=48 as=55.7 ad=55.7 ps=430 pd=430
-
-* estimated wiring
-Cwire_hold hold vss 4f
-Cwire_out out vss 10f
 .ends

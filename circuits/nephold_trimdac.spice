@@ -29,9 +29,4 @@ XMn0 src0 trim0 outn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2
 * centring cell, on outn during the search and on outp once done
 XMph srch done_b outp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMnh srch done outn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-
-* estimated wiring
-Cwire_outp outp vss 15f
-Cwire_outn outn vss 15f
-Cwire_pbias pbias vss 20f
 .ends
