@@ -113,7 +113,7 @@ def strip_contacts(d, x, y0, y1):
     d.rect("met1", x - 0.13, li_bottom - 0.03, x + 0.13, li_top + 0.03)
 
 
-def fingers(d, x, y, height, length, count, channel, sd=SD, middle=None, implant=True):
+def fingers(d, x, y, height, length, count, channel, sd=SD, middle=None, implant=True, held=()):
     """Diffusion of count gates from (x, y), gates reaching down to a bar below.
 
     Returns the strip centres, the gate edges and the right edge."""
@@ -131,8 +131,8 @@ def fingers(d, x, y, height, length, count, channel, sd=SD, middle=None, implant
     d.rect("diff", x, y, left, y + height)
     if implant:
         d.rect("nsdm" if channel == "n" else "psdm", x - 0.125, y - 0.125, left + 0.125, y + height + 0.125)
-    for gate_left, gate_right in edges:
-        d.rect("poly", gate_left, y - 0.48, gate_right, y + height + 0.13)
+    for index, (gate_left, gate_right) in enumerate(edges):
+        d.rect("poly", gate_left, y - (0.13 if index in held else 0.48), gate_right, y + height + 0.13)
     for centre in strips:
         strip_contacts(d, centre, y + 0.06, y + height - 0.06)
     return dict(strips=strips, gates=edges, right=left, top=y + height)
@@ -261,6 +261,13 @@ def follower_pair(d_left, d_right, bottom):
     return left["hold"], outer
 
 
+def tie_gate(d, strip, x0, x1, y):
+    """Dummy gates on their own bar, held off by a strip at the bar's supply."""
+    gate_bar(d, x0, x1, y)
+    d.rect("met1", min(x0, strip - 0.13), y - 0.49, max(x1, strip + 0.13), y - 0.17)
+    d.rect("met1", strip - 0.13, y - 0.49, strip + 0.13, y + 0.3)
+
+
 def sink_rows(d, bottom):
     """Both sinks interdigitated in four rows with the bias diode on the centre line.
 
@@ -275,12 +282,13 @@ def sink_rows(d, bottom):
         y = bottom + row * pitch
         tap_strip(d, -26.0, y - 1.2, 26.0, "p")
         first, second = ("outp", "outn") if row in (0, 3) else ("outn", "outp")
+        d.rect("nsdm", -inner - half_width - 0.125, y - 0.125, inner + half_width + 0.125, y + SINK["finger"] + 0.125)
 
         # the two halves, a dummy gate at each outer end
         for side in (-1, 1):
             start = -inner - half_width if side < 0 else inner
             device = fingers(d, start, y, SINK["finger"], SINK["l"], 2 * SINK["pairs"] + 1, "n", implant=False)
-            strips = device["strips"]
+            strips, gates = device["strips"], device["gates"]
             nets = ["vss"] * len(strips)
             drains = range(2, len(strips), 2) if side < 0 else range(1, len(strips) - 1, 2)
             for index, net in zip(drains, [second, first] * (SINK["pairs"] // 2)):
@@ -288,24 +296,29 @@ def sink_rows(d, bottom):
             for centre, net in zip(strips, nets):
                 low, high = tracks[net]
                 d.vias("via1", centre, y + low + 0.15, y + high - 0.15)
-            if row in (1, 2):
-                gate_bar(d, device["gates"][0][0], device["gates"][-1][1], y)
 
-        # diode in the middle rows, dummies in the outer ones
+            # active gates to the nbias line, the dummy gate to vss
+            active = gates[1:] if side < 0 else gates[:-1]
+            dummy = gates[0] if side < 0 else gates[-1]
+            outer = strips[0] if side < 0 else strips[-1]
+            gate_bar(d, active[0][0], active[-1][1], y)
+            tie_gate(d, outer, *dummy, y)
+            via_x = active[0][0] + 0.5 if side < 0 else active[-1][1] - 0.5
+            d.via("via1", via_x, y - 0.33)
+            d.hline("met2", min(via_x, side * 21.0), max(via_x, side * 21.0), y - 0.33, 0.32)
+            d.via("via2", side * 21.0, y - 0.33)
+
+        # diode in the middle rows, dummies held off in the outer ones
         centre = fingers(d, -centre_width / 2, y, DIODE["finger"], DIODE["l"], 2, "n", implant=False)
-        d.rect("nsdm", -inner - half_width - 0.125, y - 0.125, inner + half_width + 0.125, y + SINK["finger"] + 0.125)
         middle = row in (1, 2)
         for index, strip in enumerate(centre["strips"]):
             if index == 1 and middle:
                 d.vias("via1", strip, y + 5.8, y + 6.4)
             else:
                 d.vias("via1", strip, y + tracks["vss"][0] + 0.15, y + tracks["vss"][1] - 0.15)
+        tie_gate(d, centre["strips"][1], centre["gates"][0][0], centre["gates"][-1][1], y)
         if middle:
-            bar = gate_bar(d, centre["gates"][0][0], centre["gates"][-1][1], y)
-            d.rect("met1", -0.13, bar, 0.13, y + 0.5)
             d.via("via2", 0, y + 5.3)
-        else:
-            gate_bar(d, -inner - half_width + SD, inner + half_width - SD, y)
         bars.append(y - 0.33)
 
         # row tracks to the trunks
@@ -319,14 +332,6 @@ def sink_rows(d, bottom):
             tie(d, x, y - 1.055)
         d.vias("via2", -OUT_X, y + tracks["outp"][0] + 0.2, y + tracks["outp"][1] - 0.2)
         d.vias("via2", OUT_X, y + tracks["outn"][0] + 0.2, y + tracks["outn"][1] - 0.2)
-
-        # gate bars to the nbias lines
-        for side in (-1, 1):
-            end = side * (inner + half_width - SD)
-            d.rect("met1", min(end, end + side * 0.5), y - 0.49, max(end, end + side * 0.5), y - 0.17)
-            d.via("via1", end + side * 0.35, y - 0.33)
-            d.hline("met2", min(end, side * 21.0), max(end, side * 21.0), y - 0.33, 0.32)
-            d.via("via2", side * 21.0, y - 0.33)
     top = bottom + 3 * pitch + SINK["finger"]
     tap_strip(d, -26.0, top + 0.6, 26.0, "p")
     for x in (-22.0, 22.0):
@@ -349,10 +354,9 @@ def bias_row(d, y):
             d.vias("via1", centre, y + 0.5, y + 1.6)
         else:
             d.vias("via1", centre, y + 2.5, y + 4.2)
-    d.rect("met2", -22.2, y + 0.3, 22.2, y + 1.8)
+    d.rect("met2", left, y + 0.3, 22.2, y + 1.8)
     d.rect("met2", left, y + 2.3, 31.2, y + 4.4)
-    for x in (-22.0, 22.0):
-        d.vias("via2", x, y + 0.5, y + 1.6)
+    d.vias("via2", 22.0, y + 0.5, y + 1.6)
     d.vias("via2", 30.9, y + 2.5, y + 4.2)
     bar = gate_bar(d, device["gates"][0][0], device["gates"][-1][1], y)
     for side in (-1, 1):
@@ -373,6 +377,16 @@ def bias_row(d, y):
     return bar, link
 
 
+def held_gate(d, gate_left, gate_right, strip, top):
+    """A lone dummy gate inside a row, contacted above the diffusion and tied to its source strip."""
+    middle = (gate_left + gate_right) / 2
+    d.rect("poly", gate_left, top, gate_right, top + 0.455)
+    d.rect("licon", middle - 0.085, top + 0.235, middle + 0.085, top + 0.405)
+    d.rect("npc", middle - 0.285, top + 0.135, middle + 0.285, top + 0.505)
+    d.rect("li", min(middle, strip) - 0.085, top + 0.155, max(middle, strip) + 0.085, top + 0.485)
+    d.rect("li", strip - 0.085, top - 0.4, strip + 0.085, top + 0.485)
+
+
 def dac_array(d, bottom):
     """Unit sources in rows of D g S g D islands with a dummy ring. Returns the top of the array."""
     pitch = 2 * SD + SD + 2 * UNIT["l"] + ISLAND_GAP
@@ -383,33 +397,48 @@ def dac_array(d, bottom):
              "R": "pbias", "d": "vdd"}
     right_side = {"src5": 28.2, "src3": 29.1, "src1": 30.0, "pbias": 30.9, "vdd": 27.3}
     left_side = {"src4": -28.2, "src2": -29.1, "src0": -30.0, "vdd": -27.3}
-    rows = [None] + ARRAY + [None]
     y = bottom
-    for row, pattern in enumerate(rows):
+    for pattern in [None] + ARRAY + [None]:
         height = UNIT["finger"] if pattern else 2.0
         tap_strip(d, left, y - 1.2, -left, "n")
         d.rect("met1", -27.5, y - 1.2, 27.5, y - 0.91)
         for x in (-27.3, 27.3):
-            d.via("via1", x - 0.2 * (1 if x > 0 else -1), y - 1.055)
-            d.rect("met2", min(x, x - 0.4 if x > 0 else x + 0.4), y - 1.2, max(x, x - 0.4 if x > 0 else x + 0.4), y - 0.91)
-            d.via("via2", x, y - 1.055)
+            tie(d, x, y - 1.055)
+        d.rect("psdm", left - 0.125, y - 0.125, -left + 0.125, y + height + 0.125)
+
+        # islands, each unit's drain to its track
+        pieces = []
         for island in range(islands):
             x = left + island * pitch
-            device = fingers(d, x, y, height, UNIT["l"], 2, "p", implant=False)
-            if pattern and 0 < island < islands - 1:
-                units = pattern[2 * (island - 1):2 * island]
-                strip_nets = [names[units[0]], "vdd", names[units[1]]]
-            else:
-                strip_nets = ["vdd"] * 3
+            units = pattern[2 * (island - 1):2 * island] if pattern and 0 < island < islands - 1 else "dd"
+            held = [k for k, unit in enumerate(units) if unit == "d" and pattern and 0 < island < islands - 1]
+            device = fingers(d, x, y, height, UNIT["l"], 2, "p", implant=False, held=held)
+            strip_nets = [names[units[0]], "vdd", names[units[1]]]
             for centre, net in zip(device["strips"], strip_nets):
-                track = y + 0.5 + nets.index(net) if pattern else y + 1.0
-                d.via("via1", centre, track)
-        d.rect("psdm", left - 0.125, y - 0.125, -left + 0.125, y + height + 0.125)
-        gate_bar(d, left + SD, -left - SD, y)
-        d.rect("met1", -left - SD, y - 0.49, -left + 0.2, y - 0.17)
-        d.via("via1", -left + 0.05, y - 0.33)
-        d.hline("met2", -left - 0.1, 31.1, y - 0.33, 0.32)
-        d.via("via2", 30.9, y - 0.33)
+                d.via("via1", centre, y + 0.5 + nets.index(net) if pattern else y + 1.0)
+            for k in held:
+                held_gate(d, *device["gates"][k], device["strips"][1], device["top"])
+            if pattern and 0 < island < islands - 1:
+                pieces += [gate for k, gate in enumerate(device["gates"]) if k not in held]
+            else:
+                # dummy islands held off at vdd through their middle strip
+                tie_gate(d, device["strips"][1], device["gates"][0][0], device["gates"][1][1], y)
+
+        # active gates on the pbias bar, broken round a held gate and joined on first metal
+        if pattern:
+            runs = [[pieces[0][0], pieces[0][1]]]
+            for gate_left, gate_right in pieces[1:]:
+                if gate_left - runs[-1][1] < 1.2:
+                    runs[-1][1] = gate_right
+                else:
+                    runs.append([gate_left, gate_right])
+            for run_left, run_right in runs:
+                gate_bar(d, run_left, run_right, y)
+            end = runs[-1][1]
+            d.rect("met1", runs[0][0], y - 0.49, end + 0.66, y - 0.17)
+            d.via("via1", end + 0.53, y - 0.33)
+            d.hline("met2", end + 0.4, 31.1, y - 0.33, 0.32)
+            d.via("via2", 30.9, y - 0.33)
 
         # row tracks out to the side lines
         for index, net in enumerate(nets if pattern else ["vdd"]):
@@ -421,14 +450,12 @@ def dac_array(d, bottom):
             for x in (left_side.get(net), right_side.get(net)):
                 if x is not None:
                     d.via("via2", x, centre)
-        y += height + 1.8
+        y += height + (2.2 if pattern else 1.8)
     top = y - 1.8
     tap_strip(d, left, top + 0.6, -left, "n")
     d.rect("met1", -27.5, top + 0.6, 27.5, top + 0.89)
     for x in (-27.3, 27.3):
-        d.via("via2", x, top + 0.745)
-        d.via("via1", x - 0.2 * (1 if x > 0 else -1), top + 0.745)
-        d.rect("met2", min(x, x - 0.4 if x > 0 else x + 0.4), top + 0.6, max(x, x - 0.4 if x > 0 else x + 0.4), top + 0.89)
+        tie(d, x, top + 0.745)
     d.rect("nwell", left - 0.6, bottom - 1.6, -left + 0.6, top + 1.3)
     return top + 1.3, left_side, right_side
 
