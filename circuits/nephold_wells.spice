@@ -14,16 +14,16 @@ XDswitchp wellp vdd nephold_diode_pw2dn area=54.5 perim=30.6
 XDswitchn welln vdd nephold_diode_pw2dn area=54.5 perim=30.6
 
 * model the follower p-wells
-* Each follower body is tied to its source. A 36.7 x 13 um well holds the
-* 440 um nfet_01v8_lvt in 44 fingers of 10 um with its tap ring.
-XDfollowerp outp vdd nephold_diode_pw2dn area=477 perim=99.4
-XDfollowern outn vdd nephold_diode_pw2dn area=477 perim=99.4
+* Each follower body is tied to its source. The drawn output stage gives each
+* follower a 23.83 x 12.68 um p-well, the 440 um nfet_01v8_lvt in 44 fingers of
+* 10 um with its tap ring.
+XDfollowerp outp vdd nephold_diode_pw2dn area=302.2 perim=73.02
+XDfollowern outn vdd nephold_diode_pw2dn area=302.2 perim=73.02
 
 * model the deep n-wells over substrate
-* A switch's deep n-well is drawn 11.80 x 7.88 um. A follower's is estimated
-* at 40.7 x 17 um, 2 um past its p-well on every side for the n-well ring.
+* A switch's deep n-well is drawn 11.80 x 7.88 um. Both followers share one
+* deep n-well of 50.85 x 14.88 um in the drawn output stage.
 XDdeepswitchp vss vdd nephold_diode_ps2dn area=93.0 perim=39.4
 XDdeepswitchn vss vdd nephold_diode_ps2dn area=93.0 perim=39.4
-XDdeepfollowerp vss vdd nephold_diode_ps2dn area=692 perim=115.4
-XDdeepfollowern vss vdd nephold_diode_ps2dn area=692 perim=115.4
+XDdeepfollowers vss vdd nephold_diode_ps2dn area=756.6 perim=131.5
 .ends nephold_wells

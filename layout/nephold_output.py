@@ -276,7 +276,8 @@ def sink_rows(d, bottom):
     half_width = 2 * SINK["pairs"] * SINK["l"] + (2 * SINK["pairs"] + 1) * SD + SINK["l"] + SD
     centre_width = 2 * DIODE["l"] + 3 * SD
     inner = centre_width / 2 + 0.5
-    tracks = dict(vss=(0.3, 1.5), outp=(1.9, 3.1), outn=(3.5, 4.7), ibias=(5.0, 6.5))
+    # vss runs between the two outputs to keep them apart
+    tracks = dict(outp=(0.3, 1.5), vss=(1.9, 3.1), outn=(3.5, 4.7), ibias=(5.0, 6.5))
     bars = []
     for row in range(4):
         y = bottom + row * pitch
@@ -462,7 +463,7 @@ def dac_array(d, bottom):
 
 def switch_row(d, bottom, top_edge, left_side, right_side):
     """Steering pairs, outp on each pair's left, with the half unit. Returns the label points."""
-    channel = ["outp", "outn", "srch", "src5", "src4", "src3", "src2", "src1", "src0", "pbias", "vdd"]
+    channel = ["outp", "vdd", "outn", "srch", "src5", "src4", "src3", "src2", "src1", "src0", "pbias"]
     y_row = bottom + 0.8 + 0.6 * len(channel)
     track = {net: y_row - 1.0 - 0.6 * index for index, net in enumerate(channel)}
     reach = {net: [] for net in channel}
