@@ -16,7 +16,9 @@ XDswitchn welln vdd nephold_diode_pw2dn area=54.5 perim=30.6
 * model the follower p-wells
 * Each follower body is tied to its source. The drawn output stage gives each
 * follower a 23.83 x 12.68 um p-well, the 440 um nfet_01v8_lvt in 44 fingers of
-* 10 um with its tap ring.
+* 10 um with its tap ring. The extracted output stage carries the same junction
+* as linear capacitance from each output to vdd, so it is counted twice, which
+* errs toward a slower output.
 XDfollowerp outp vdd nephold_diode_pw2dn area=302.2 perim=73.02
 XDfollowern outn vdd nephold_diode_pw2dn area=302.2 perim=73.02
 
