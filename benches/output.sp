@@ -1,5 +1,8 @@
 Nephold output stage sink headroom
 .include $ROOT/benches/supply.inc
+.include $ROOT/circuits/nephold_wells.spice
+.include $ROOT/build/wells/nephold_diode_pw2dn.spice
+.include $ROOT/build/wells/nephold_diode_ps2dn.spice
 
 * follower gates through 50 ohm, 0.8 V peak-to-peak differential about the common mode
 vsourcep sourcep 0 dc {vcm} sin({vcm} {amp} {fin} 0 0 0)

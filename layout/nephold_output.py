@@ -204,7 +204,7 @@ def resistor(d, x, y):
 
 
 def follower(d, bottom):
-    """The p follower, left of the centre line, in its p-well ring. Returns its tracks and edges."""
+    """The p follower, left of the centre line, in its p-well ring. Returns its well and gate pin."""
     hole_right = -0.495
     ring_right = hole_right - 0.59
     right = ring_right - 0.6
@@ -582,8 +582,7 @@ def main(path):
         d.vline("met3", x, hold[1] + 4.0, switch_tap + 0.3, 0.4)
     for net, x in dict(left_side, **right_side).items():
         if net != "vdd":
-            low = 2.0 if net == "pbias" else array_top - 60.0
-            d.vline("met3", x, max(low, well[3] + 6.0) if net != "pbias" else low, track[net] + 0.3, 0.4)
+            d.vline("met3", x, 2.0 if net == "pbias" else well[3] + 6.0, track[net] + 0.3, 0.4)
 
     # label every port, and nbias for probing
     d.label("met2", "holdp", hold[0], hold[1])
