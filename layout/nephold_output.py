@@ -30,8 +30,15 @@ SWITCH_WIDTHS = {"5": 8, "4": 4, "3": 2, "2": 1, "1": 1, "0": 1, "h": 1}
 
 SD = 0.33             # source and drain strip
 ISLAND_GAP = 0.4
-OUT_X = 32.2          # centre of the outp and outn trunks
-EDGE = 33.2           # half width of the cell
+NBIAS_X = 21.0        # centres of the lines on the third metal down each side
+VSS_X = 22.6
+VDD_X = 27.6
+PBIAS_X = 31.4
+OUT_X = 32.6
+EDGE = 33.6           # half width of the cell
+
+# Each supply line carries about 1.6 mA, the sinks and reference or the followers and DAC.
+SUPPLY_WIDTH = dict(vss=1.2, vdd=1.0)
 
 # DAC array, four rows of twenty units read left to right from the bottom row
 # 5 to 0 are the binary bits, R the pbias diode and d a dummy. Every set but bit 0 is point-symmetric
@@ -232,11 +239,11 @@ def follower(d, bottom):
     for x in (hole[0] - 0.495, hole[2] + 0.495):
         d.vias("via1", x, vdd_track[0] + 0.2, vdd_track[1] - 0.2)
     d.rect("met2", -OUT_X - 0.5, out_track[0], ring[2] + 0.29, out_track[1])
-    d.rect("met2", -27.5, vdd_track[0], 0, vdd_track[1])
+    d.rect("met2", -VDD_X - 0.4, vdd_track[0], 0, vdd_track[1])
     for y_via in (out_track[0] + 0.6, (out_track[0] + out_track[1]) / 2, out_track[1] - 0.6):
         d.via("via2", -OUT_X, y_via)
     for y_via in (vdd_track[0] + 0.6, (vdd_track[0] + vdd_track[1]) / 2, vdd_track[1] - 0.6):
-        d.via("via2", -27.3, y_via)
+        d.via("via2", -VDD_X, y_via)
 
     # take the gate out to the left edge on the second metal
     d.via("via1", left - 0.3, bar)
@@ -306,8 +313,8 @@ def sink_rows(d, bottom):
             tie_gate(d, outer, *dummy, y)
             via_x = active[0][0] + 0.5 if side < 0 else active[-1][1] - 0.5
             d.via("via1", via_x, y - 0.33)
-            d.hline("met2", min(via_x, side * 21.0), max(via_x, side * 21.0), y - 0.33, 0.32)
-            d.via("via2", side * 21.0, y - 0.33)
+            d.hline("met2", min(via_x, side * NBIAS_X), max(via_x, side * NBIAS_X), y - 0.33, 0.32)
+            d.via("via2", side * NBIAS_X, y - 0.33)
 
         # diode in the middle rows, dummies held off in the outer ones
         centre = fingers(d, -centre_width / 2, y, DIODE["finger"], DIODE["l"], 2, "n", implant=False)
@@ -323,19 +330,19 @@ def sink_rows(d, bottom):
         bars.append(y - 0.33)
 
         # row tracks to the trunks
-        d.rect("met2", -22.2, y + tracks["vss"][0], 22.2, y + tracks["vss"][1])
+        d.rect("met2", -VSS_X - 0.6, y + tracks["vss"][0], VSS_X + 0.6, y + tracks["vss"][1])
         d.rect("met2", -OUT_X - 0.5, y + tracks["outp"][0], inner + half_width, y + tracks["outp"][1])
         d.rect("met2", -inner - half_width, y + tracks["outn"][0], OUT_X + 0.5, y + tracks["outn"][1])
         if middle:
             d.rect("met2", -centre_width / 2, y + tracks["ibias"][0], centre_width / 2, y + tracks["ibias"][1])
-        for x in (-22.0, 22.0):
+        for x in (-VSS_X, VSS_X):
             d.vias("via2", x, y + tracks["vss"][0] + 0.2, y + tracks["vss"][1] - 0.2)
             tie(d, x, y - 1.055)
         d.vias("via2", -OUT_X, y + tracks["outp"][0] + 0.2, y + tracks["outp"][1] - 0.2)
         d.vias("via2", OUT_X, y + tracks["outn"][0] + 0.2, y + tracks["outn"][1] - 0.2)
     top = bottom + 3 * pitch + SINK["finger"]
     tap_strip(d, -26.0, top + 0.6, 26.0, "p")
-    for x in (-22.0, 22.0):
+    for x in (-VSS_X, VSS_X):
         tie(d, x, top + 0.745)
     return bars, top
 
@@ -347,7 +354,7 @@ def bias_row(d, y):
     width = MIRROR["nf"] * MIRROR["l"] + (MIRROR["nf"] + 1) * SD
     left = -width / 2
     tap_strip(d, -26.0, y - 1.2, 26.0, "p")
-    for x in (-22.0, 22.0):
+    for x in (-VSS_X, VSS_X):
         tie(d, x, y - 1.055)
     device = fingers(d, left, y, MIRROR["finger"], MIRROR["l"], MIRROR["nf"], "n")
     for index, centre in enumerate(device["strips"]):
@@ -355,17 +362,17 @@ def bias_row(d, y):
             d.vias("via1", centre, y + 0.5, y + 1.6)
         else:
             d.vias("via1", centre, y + 2.5, y + 4.2)
-    d.rect("met2", left, y + 0.3, 22.2, y + 1.8)
-    d.rect("met2", left, y + 2.3, 31.2, y + 4.4)
-    d.vias("via2", 22.0, y + 0.5, y + 1.6)
-    d.vias("via2", 30.9, y + 2.5, y + 4.2)
+    d.rect("met2", left, y + 0.3, VSS_X + 0.6, y + 1.8)
+    d.rect("met2", left, y + 2.3, PBIAS_X + 0.3, y + 4.4)
+    d.vias("via2", VSS_X, y + 0.5, y + 1.6)
+    d.vias("via2", PBIAS_X, y + 2.5, y + 4.2)
     bar = gate_bar(d, device["gates"][0][0], device["gates"][-1][1], y)
     for side in (-1, 1):
         end = side * (width / 2 - SD)
         d.via("via1", end + side * 0.2, bar)
         d.rect("met1", min(end, end + side * 0.35), bar - 0.16, max(end, end + side * 0.35), bar + 0.16)
-    d.hline("met2", -21.2, 21.2, bar, 0.32)
-    for x in (-21.0, 21.0):
+    d.hline("met2", -NBIAS_X - 0.2, NBIAS_X + 0.2, bar, 0.32)
+    for x in (-NBIAS_X, NBIAS_X):
         d.via("via2", x, bar)
 
     # link resistor left of the mirror, nbias end at the bottom
@@ -396,14 +403,14 @@ def dac_array(d, bottom):
     nets = ["vdd", "src0", "src1", "src2", "src3", "src4", "src5", "pbias"]
     names = {"5": "src5", "4": "src4", "3": "src3", "2": "src2", "1": "src1", "0": "src0",
              "R": "pbias", "d": "vdd"}
-    right_side = {"src5": 28.2, "src3": 29.1, "src1": 30.0, "pbias": 30.9, "vdd": 27.3}
-    left_side = {"src4": -28.2, "src2": -29.1, "src0": -30.0, "vdd": -27.3}
+    right_side = {"src5": 29.0, "src3": 29.8, "src1": 30.6, "pbias": PBIAS_X, "vdd": VDD_X}
+    left_side = {"src4": -29.0, "src2": -29.8, "src0": -30.6, "vdd": -VDD_X}
     y = bottom
     for pattern in [None] + ARRAY + [None]:
         height = UNIT["finger"] if pattern else 2.0
         tap_strip(d, left, y - 1.2, -left, "n")
-        d.rect("met1", -27.5, y - 1.2, 27.5, y - 0.91)
-        for x in (-27.3, 27.3):
+        d.rect("met1", -VDD_X - 0.2, y - 1.2, VDD_X + 0.2, y - 0.91)
+        for x in (-VDD_X, VDD_X):
             tie(d, x, y - 1.055)
         d.rect("psdm", left - 0.125, y - 0.125, -left + 0.125, y + height + 0.125)
 
@@ -438,8 +445,8 @@ def dac_array(d, bottom):
             end = runs[-1][1]
             d.rect("met1", runs[0][0], y - 0.49, end + 0.66, y - 0.17)
             d.via("via1", end + 0.53, y - 0.33)
-            d.hline("met2", end + 0.4, 31.1, y - 0.33, 0.32)
-            d.via("via2", 30.9, y - 0.33)
+            d.hline("met2", end + 0.4, PBIAS_X + 0.2, y - 0.33, 0.32)
+            d.via("via2", PBIAS_X, y - 0.33)
 
         # row tracks out to the side lines
         for index, net in enumerate(nets if pattern else ["vdd"]):
@@ -454,8 +461,8 @@ def dac_array(d, bottom):
         y += height + (2.2 if pattern else 1.8)
     top = y - 1.8
     tap_strip(d, left, top + 0.6, -left, "n")
-    d.rect("met1", -27.5, top + 0.6, 27.5, top + 0.89)
-    for x in (-27.3, 27.3):
+    d.rect("met1", -VDD_X - 0.2, top + 0.6, VDD_X + 0.2, top + 0.89)
+    for x in (-VDD_X, VDD_X):
         tie(d, x, top + 0.745)
     d.rect("nwell", left - 0.6, bottom - 1.6, -left + 0.6, top + 1.3)
     return top + 1.3, left_side, right_side
@@ -523,15 +530,15 @@ def switch_row(d, bottom, top_edge, left_side, right_side):
     for net in channel:
         xs = reach[net] + ([sides[net]] if net in sides else [])
         if net == "vdd":
-            xs += [-27.3, 27.3]
+            xs += [-VDD_X, VDD_X]
         d.hline("met2", min(xs) - 0.2, max(xs) + 0.2, track[net], 0.3)
-        for x in ([sides[net]] if net in sides else []) + ([-27.3] if net == "vdd" else []):
+        for x in ([sides[net]] if net in sides else []) + ([-VDD_X] if net == "vdd" else []):
             d.via("via2", x, track[net])
     # n tap above the pads, within 15 um of every steering device
     tap_y = y_row + max(SWITCH_WIDTHS.values()) + 1.4
     tap_strip(d, -row_width / 2, tap_y, row_width / 2, "n")
-    d.rect("met1", -27.5, tap_y, 27.5, tap_y + 0.29)
-    for x in (-27.3, 27.3):
+    d.rect("met1", -VDD_X - 0.2, tap_y, VDD_X + 0.2, tap_y + 0.29)
+    for x in (-VDD_X, VDD_X):
         tie(d, x, tap_y + 0.145)
     d.rect("nwell", -26.74, bottom, 26.74, tap_y + 0.7)
     return labels, track, tap_y + 0.145
@@ -574,12 +581,12 @@ def main(path):
     # trunks and side lines on the third metal
     d.vline("met3", -OUT_X, 8.0, track["outp"] + 0.3, 1.0)
     d.vline("met3", OUT_X, 8.0, track["outn"] + 0.3, 1.0)
-    for x in (-22.0, 22.0):
-        d.vline("met3", x, 0.1, sink_top + 1.05, 0.4)
-    for x in (-21.0, 21.0):
+    for x in (-VSS_X, VSS_X):
+        d.vline("met3", x, 0.1, sink_top + 1.05, SUPPLY_WIDTH["vss"])
+    for x in (-NBIAS_X, NBIAS_X):
         d.vline("met3", x, nbias_line - 0.3, bars[3] + 0.3, 0.4)
-    for x in (-27.3, 27.3):
-        d.vline("met3", x, hold[1] + 4.0, switch_tap + 0.3, 0.4)
+    for x in (-VDD_X, VDD_X):
+        d.vline("met3", x, hold[1] + 4.0, switch_tap + 0.3, SUPPLY_WIDTH["vdd"])
     for net, x in dict(left_side, **right_side).items():
         if net != "vdd":
             d.vline("met3", x, 2.0 if net == "pbias" else well[3] + 6.0, track[net] + 0.3, 0.4)
@@ -590,10 +597,10 @@ def main(path):
     d.label("met3", "outp", -OUT_X, 20.0)
     d.label("met3", "outn", OUT_X, 20.0)
     d.label("met3", "ibias", 0, link[1] + 1.0)
-    d.label("met3", "pbias", 30.9, 6.0)
-    d.label("met3", "nbias", -21.0, bars[1])
-    d.label("met3", "vss", -22.0, bars[1] + 2.0)
-    d.label("met3", "vdd", -27.3, hold[1] + 6.0)
+    d.label("met3", "pbias", PBIAS_X, 6.0)
+    d.label("met3", "nbias", -NBIAS_X, bars[1])
+    d.label("met3", "vss", -VSS_X, bars[1] + 2.0)
+    d.label("met3", "vdd", -VDD_X, hold[1] + 6.0)
     for name, (x, y) in labels.items():
         d.label("met2", name, x, y)
 
