@@ -19,11 +19,14 @@ wells: build/wells/nephold_diode_pw2dn.spice
 build/wells/nephold_diode_pw2dn.spice: scripts/well_cards.py
 	$(PYTHON) scripts/well_cards.py build/wells
 
-# drawn core
-layout: build/gds/nephold_core.gds
+# drawn core and clock block
+layout: build/gds/nephold_core.gds build/gds/nephold_clocks.gds
 
 build/gds/nephold_core.gds: layout/nephold_core.py
 	$(PYTHON) layout/nephold_core.py build/gds/nephold_core.gds
+
+build/gds/nephold_clocks.gds: layout/nephold_clocks.py
+	$(PYTHON) layout/nephold_clocks.py build/gds/nephold_clocks.gds
 
 # picture of the drawn core, committed
 layout-picture: build/gds/nephold_core.gds

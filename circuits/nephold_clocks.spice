@@ -73,11 +73,4 @@ XMb_mid_load vss b_mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 as=1.16 ad
 XMb_load vss phi_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ kick from clk through the NOR, 0.10 V without it; phi_b still rises 220 to 330 ps after the switch gate
 XMs_mid_load vss s_mid vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ kick from the rise of cmp_en, 0.11 V without it
 
-* add wire estimates
-Cwire_phi_t phi_t vss 10f
-Cwire_phi_tb phi_tb vss 10f
-Cwire_phi_b phi_b vss 5f
-Cwire_strobe strobe vss 5f
-Cwire_late late vss 1f
-
 .ends

@@ -1,0 +1,243 @@
+"""Nephold clock block layout"""
+
+import os
+import sys
+
+import gdstk
+
+LAYER = dict(
+    nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20), licon=(66, 44), li=(67, 20),
+    mcon=(67, 44), met1=(68, 20), via1=(68, 44), met2=(69, 20), nsdm=(93, 44), psdm=(94, 20),
+    npc=(95, 20),
+)
+LABEL = dict(met1=(68, 5), met2=(69, 5))
+
+SD = 0.33          # source and drain strip between gates
+TRACK = 0.5        # channel track pitch, the core's own
+ROW_Y = 1.2        # bottom of the row's diffusion
+SUPPLIES = ("vss", "vdd")
+
+# row, left to right: (device, w, l, nf, channel, even strips, odd strips, gate)
+# Sizes are those of circuits/nephold_clocks.spice. The n-well holds every PMOS, so the NMOS
+# fall into two groups, and the phase drivers sit at the right end, next to the ports.
+LEFT = [
+    ("Mt_pre_n", 1, 0.15, 1, "n", "vss", "t_pre", "clk"),
+    ("Mtb_pre1_n", 4, 0.15, 1, "n", "vss", "tb_pre1", "clk"),
+    ("Mtb_pre1_load", 4, 1, 1, "n", "vss", "vss", "tb_pre1"),
+    ("Mtb_pre2_n", 10, 0.15, 2, "n", "vss", "tb_pre2", "tb_pre1"),
+    ("Ms_drv_n", 2, 0.15, 1, "n", "vss", "strobe", "s_nand"),
+    ("Ms_nand_nb", 2, 0.15, 1, "n", "s_mid", "s_nand", "phi_b"),
+    ("Ms_nand_ne", 2, 0.15, 1, "n", "vss", "s_mid", "cmp_en"),
+    ("Ms_mid_load", 3, 0.5, 1, "n", "vss", "vss", "s_mid"),
+    ("Mb_n_clk", 3, 0.15, 1, "n", "vss", "phi_b", "clk"),
+    ("Mb_n_late", 1, 0.15, 1, "n", "vss", "phi_b", "late"),
+    ("Mb_load", 3, 1, 1, "n", "vss", "vss", "phi_b"),
+    ("Mb_tie", 1, 0.15, 1, "n", "vss", "b_mid", "late"),
+    ("Mb_mid_load", 4, 0.5, 1, "n", "vss", "vss", "b_mid"),
+    ("Mlate_load", 1, 0.5, 1, "n", "vss", "vss", "late"),
+    ("Mdly2_n", 1, 0.15, 1, "n", "vss", "late", "dly1"),
+    ("Mdly1_load", 2, 0.5, 1, "n", "vss", "vss", "dly1"),
+]
+MIDDLE = [
+    ("Ms_drv_p", 4, 0.15, 2, "p", "vdd", "strobe", "s_nand"),
+    ("Ms_nand_pb", 1, 0.15, 1, "p", "vdd", "s_nand", "phi_b"),
+    ("Ms_nand_pe", 1, 0.15, 1, "p", "vdd", "s_nand", "cmp_en"),
+    ("Ms_tie", 1, 0.15, 1, "p", "vdd", "s_mid", "cmp_en"),
+    ("Mb_p_clk", 4, 0.15, 2, "p", "b_mid", "phi_b", "clk"),
+    ("Mb_p_late", 4, 0.15, 2, "p", "vdd", "b_mid", "late"),
+    ("Mt_pre_p", 3, 0.15, 1, "p", "vdd", "t_pre", "clk"),
+    ("Mtb_pre1_p", 4, 0.15, 1, "p", "vdd", "tb_pre1", "clk"),
+    ("Mtb_pre2_p", 6, 0.15, 2, "p", "vdd", "tb_pre2", "tb_pre1"),
+    ("Mdly2_p", 1, 0.15, 1, "p", "vdd", "late", "dly1"),
+    ("Mdly1_p", 1, 0.15, 1, "p", "vdd", "dly1", "phi_t"),
+    ("Mt_drv_p", 18, 0.15, 6, "p", "vdd", "phi_t", "t_pre"),
+    ("Mtb_drv_p", 36, 0.15, 12, "p", "vdd", "phi_tb", "tb_pre2"),
+]
+RIGHT = [
+    ("Mtb_drv_n", 18, 0.15, 6, "n", "vss", "phi_tb", "tb_pre2"),
+    ("Mt_drv_n", 18, 0.15, 6, "n", "vss", "phi_t", "t_pre"),
+    ("Mdly1_n", 0.5, 0.15, 1, "n", "vss", "dly1", "phi_t"),
+]
+
+# channel tracks from the row upward; the phases take the core's order, phi_b lowest
+TRACKS = ["phi_b", "phi_tb", "phi_t", "dly1", "late", "b_mid", "t_pre", "tb_pre1", "tb_pre2",
+          "s_nand", "s_mid", "clk", "cmp_en", "strobe"]
+PHASES = ["phi_b", "phi_tb", "phi_t"]
+INPUTS = ["clk", "cmp_en", "strobe"]
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Drawing:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 > x0 and y1 > y0:
+            self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), *LAYER[layer]))
+
+    def label(self, layer, text, x, y):
+        layer_number, text_type = LABEL[layer]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer_number, texttype=text_type))
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space):
+        # fill a box with a centred array of square cuts
+        pitch = size + space
+        columns = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+        rows = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+        left = snap((x0 + x1 - (columns * pitch - space)) / 2)
+        bottom = snap((y0 + y1 - (rows * pitch - space)) / 2)
+        for i in range(columns):
+            for j in range(rows):
+                x, y = left + i * pitch, bottom + j * pitch
+                self.rect(layer, x, y, x + size, y + size)
+
+    def via1(self, x, y):
+        # one cut with its first and second metal pads
+        self.rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        for metal in ("met1", "met2"):
+            self.rect(metal, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+
+def contact_column(d, x, y0, y1):
+    # licon, li and mcon column down a diffusion strip
+    count = max(1, int((y1 - y0 - 0.17) / 0.34 + 1e-6) + 1)
+    start = snap((y0 + y1 - (count * 0.34 - 0.17)) / 2)
+    for i in range(count):
+        d.rect("licon", x - 0.085, start + i * 0.34, x + 0.085, start + i * 0.34 + 0.17)
+    li_bottom, li_top = start - 0.08, start + count * 0.34 - 0.17 + 0.08
+    d.rect("li", x - 0.085, li_bottom, x + 0.085, li_top)
+    d.cuts("mcon", x - 0.085, li_bottom, x + 0.085, li_top, 0.17, 0.19)
+
+
+def mos(d, x, y, w, l, nf, channel):
+    """Fingers run up from (x, y); the gate bar lies below, contacted at its left end.
+
+    Returns the strip centres, the top of the diffusion, the gate contact and the right edge."""
+    finger = w / nf
+    width = nf * l + (nf + 1) * SD
+    d.rect("diff", x, y, x + width, y + finger)
+    implant = "nsdm" if channel == "n" else "psdm"
+    d.rect(implant, x - 0.125, y - 0.125, x + width + 0.125, y + finger + 0.125)
+
+    # join the gates with a contacted bar
+    gates = [snap(x + SD + i * (l + SD)) for i in range(nf)]
+    for gate in gates:
+        d.rect("poly", gate, y - 0.46, gate + l, y + finger + 0.13)
+    d.rect("poly", x - 0.55, y - 0.46, gates[-1] + l, y - 0.16)
+    bar_end = max(x - 0.30, gates[-1] + l - 0.08)
+    d.cuts("licon", x - 0.47, y - 0.41, bar_end, y - 0.24, 0.17, 0.17)
+    d.rect("npc", x - 0.57, y - 0.51, bar_end + 0.13, y - 0.14)
+    d.rect("li", x - 0.56, y - 0.41, bar_end + 0.08, y - 0.24)
+    d.rect("mcon", x - 0.47, y - 0.41, x - 0.30, y - 0.24)
+    d.rect("met1", x - 0.515, y - 0.47, x - 0.255, y - 0.18)
+
+    # contact every strip
+    strips = [snap(x + SD / 2 + i * (l + SD)) for i in range(nf + 1)]
+    for centre in strips:
+        contact_column(d, centre, y + 0.06, y + finger - 0.06)
+    return dict(strips=strips, top=y + finger, gate=x - 0.385, right=x + width)
+
+
+def tap_strip(d, x0, y, x1, kind):
+    # horizontal tap with li and first metal over it
+    implant = "psdm" if kind == "p" else "nsdm"
+    d.rect("tap", x0, y, x1, y + 0.29)
+    d.rect(implant, x0 - 0.125, y - 0.125, x1 + 0.125, y + 0.415)
+    d.cuts("licon", x0 + 0.12, y + 0.06, x1 - 0.12, y + 0.23, 0.17, 0.17)
+    d.rect("li", x0, y + 0.06, x1, y + 0.23)
+    d.cuts("mcon", x0 + 0.06, y + 0.06, x1 - 0.06, y + 0.23, 0.17, 0.19)
+    d.rect("met1", x0, y, x1, y + 0.29)
+
+
+def main(path):
+    library = gdstk.Library()
+    top = library.new_cell("nephold_clocks")
+    d = Drawing(top)
+    tallest = max(w / nf for _, w, _, nf, *_ in LEFT + MIDDLE + RIGHT)
+    track_y = {net: snap(ROW_Y + tallest + 0.7 + k * TRACK) for k, net in enumerate(TRACKS)}
+    tap_y = ROW_Y - 0.95
+
+    # place the three groups, the PMOS in one n-well and the NMOS diffusion 0.9 um clear of it
+    terminals = {net: [] for net in TRACKS}
+    straps = []
+    spans = {}
+    x = 1.3
+    for group, devices in (("left", LEFT), ("middle", MIDDLE), ("right", RIGHT)):
+        if group == "middle":
+            x += 0.3
+        elif group == "right":
+            x = spans["middle"][1] + 0.78 + 0.9
+        start = x
+        for _, w, l, nf, channel, even, odd, gate in devices:
+            device = mos(d, x, ROW_Y, w, l, nf, channel)
+            for index, centre in enumerate(device["strips"]):
+                net = even if index % 2 == 0 else odd
+                if net in SUPPLIES:
+                    straps.append((centre, device["top"]))
+                else:
+                    terminals[net].append((centre, ROW_Y - 0.1))
+            terminals[gate].append((device["gate"], ROW_Y - 0.47))
+            x = device["right"] + 0.75
+        spans[group] = (start, x - 0.75)
+    well_left = spans["middle"][0] - 0.18
+    well_right = spans["middle"][1] + 0.78
+    tallest_p = max(w / nf for _, w, _, nf, *_ in MIDDLE)
+    d.rect("nwell", well_left, ROW_Y - 1.13, well_right, ROW_Y + tallest_p + 0.18)
+
+    # tap the substrate and the n-well under the row
+    left_edge = spans["left"][0] - 1.1
+    right_edge = spans["right"][1] + 0.6
+    tap_strip(d, left_edge, tap_y, well_left - 0.6, "p")
+    tap_strip(d, well_right + 0.6, tap_y, right_edge, "p")
+    tap_strip(d, well_left + 0.18, tap_y, well_right - 0.18, "n")
+
+    # join both ground taps on second metal past the n-well tap
+    d.rect("met2", left_edge, tap_y, right_edge, tap_y + 0.29)
+    for x0, x1 in ((left_edge, well_left - 0.6), (well_right + 0.6, right_edge)):
+        for k in range(int((x1 - x0 - 0.4) / 2.0) + 1):
+            d.rect("via1", x0 + 0.2 + k * 2.0, tap_y + 0.07, x0 + 0.35 + k * 2.0, tap_y + 0.22)
+
+    # take each supply strip down to its tap
+    for centre, strip_top in straps:
+        d.rect("met1", centre - 0.13, tap_y, centre + 0.13, strip_top + 0.1)
+
+    # raise every other strip and gate to its track
+    for net, points in terminals.items():
+        for centre, bottom in points:
+            d.rect("met1", centre - 0.13, bottom, centre + 0.13, track_y[net] + 0.16)
+            d.via1(centre, track_y[net])
+
+    # draw the tracks, the phases out to the right edge and the inputs to the left
+    # phi_t and phi_tb share both ends, so that they run alike to the core
+    paired_left = min(centre for net in ("phi_t", "phi_tb") for centre, _ in terminals[net]) - 0.2
+    for net, points in terminals.items():
+        xs = [centre for centre, _ in points]
+        left, right = min(xs) - 0.2, max(xs) + 0.2
+        if net in PHASES:
+            right = right_edge
+        if net in ("phi_t", "phi_tb"):
+            left = paired_left
+        if net in INPUTS:
+            left = left_edge
+        d.rect("met2", left, track_y[net] - 0.15, right, track_y[net] + 0.15)
+
+    # label every port
+    for net in PHASES:
+        d.label("met2", net, right_edge - 0.2, track_y[net])
+    for net in INPUTS:
+        d.label("met2", net, left_edge + 0.2, track_y[net])
+    d.label("met1", "vss", left_edge + 0.2, tap_y + 0.145)
+    d.label("met1", "vdd", well_left + 0.4, tap_y + 0.145)
+
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    library.write_gds(path)
+    print(f"wrote {path}: {right_edge - left_edge:.2f} x {track_y[TRACKS[-1]] + 0.16 - (tap_y - 0.18):.2f} um")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds/nephold_clocks.gds")
