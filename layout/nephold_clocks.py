@@ -14,56 +14,59 @@ LABEL = dict(met1=(68, 5), met2=(69, 5))
 
 SD = 0.33          # source and drain strip between gates
 TRACK = 0.5        # channel track pitch, the core's own
-ROW_Y = 1.2        # bottom of the row's diffusion
+ROW_Y = 1.6        # bottom of the row's diffusion
 SUPPLIES = ("vss", "vdd")
 
-# row, left to right: (device, w, l, nf, channel, even strips, odd strips, gate)
-# Sizes are those of circuits/nephold_clocks.spice. The n-well holds every PMOS, so the NMOS
-# fall into two groups, and the phase drivers sit at the right end, next to the ports.
-LEFT = [
-    ("Mt_pre_n", 1, 0.15, 1, "n", "vss", "t_pre", "clk"),
-    ("Mtb_pre1_n", 4, 0.15, 1, "n", "vss", "tb_pre1", "clk"),
-    ("Mtb_pre1_load", 4, 1, 1, "n", "vss", "vss", "tb_pre1"),
-    ("Mtb_pre2_n", 10, 0.15, 2, "n", "vss", "tb_pre2", "tb_pre1"),
-    ("Ms_drv_n", 2, 0.15, 1, "n", "vss", "strobe", "s_nand"),
-    ("Ms_nand_nb", 2, 0.15, 1, "n", "s_mid", "s_nand", "phi_b"),
-    ("Ms_nand_ne", 2, 0.15, 1, "n", "vss", "s_mid", "cmp_en"),
-    ("Ms_mid_load", 3, 0.5, 1, "n", "vss", "vss", "s_mid"),
-    ("Mb_n_clk", 3, 0.15, 1, "n", "vss", "phi_b", "clk"),
-    ("Mb_n_late", 1, 0.15, 1, "n", "vss", "phi_b", "late"),
-    ("Mb_load", 3, 1, 1, "n", "vss", "vss", "phi_b"),
-    ("Mb_tie", 1, 0.15, 1, "n", "vss", "b_mid", "late"),
-    ("Mb_mid_load", 4, 0.5, 1, "n", "vss", "vss", "b_mid"),
-    ("Mlate_load", 1, 0.5, 1, "n", "vss", "vss", "late"),
-    ("Mdly2_n", 1, 0.15, 1, "n", "vss", "late", "dly1"),
-    ("Mdly1_load", 2, 0.5, 1, "n", "vss", "vss", "dly1"),
-]
-MIDDLE = [
-    ("Ms_drv_p", 4, 0.15, 2, "p", "vdd", "strobe", "s_nand"),
-    ("Ms_nand_pb", 1, 0.15, 1, "p", "vdd", "s_nand", "phi_b"),
-    ("Ms_nand_pe", 1, 0.15, 1, "p", "vdd", "s_nand", "cmp_en"),
-    ("Ms_tie", 1, 0.15, 1, "p", "vdd", "s_mid", "cmp_en"),
-    ("Mb_p_clk", 4, 0.15, 2, "p", "b_mid", "phi_b", "clk"),
-    ("Mb_p_late", 4, 0.15, 2, "p", "vdd", "b_mid", "late"),
-    ("Mt_pre_p", 3, 0.15, 1, "p", "vdd", "t_pre", "clk"),
-    ("Mtb_pre1_p", 4, 0.15, 1, "p", "vdd", "tb_pre1", "clk"),
-    ("Mtb_pre2_p", 6, 0.15, 2, "p", "vdd", "tb_pre2", "tb_pre1"),
-    ("Mdly2_p", 1, 0.15, 1, "p", "vdd", "late", "dly1"),
-    ("Mdly1_p", 1, 0.15, 1, "p", "vdd", "dly1", "phi_t"),
-    ("Mt_drv_p", 18, 0.15, 6, "p", "vdd", "phi_t", "t_pre"),
-    ("Mtb_drv_p", 36, 0.15, 12, "p", "vdd", "phi_tb", "tb_pre2"),
-]
-RIGHT = [
-    ("Mtb_drv_n", 18, 0.15, 6, "n", "vss", "phi_tb", "tb_pre2"),
-    ("Mt_drv_n", 18, 0.15, 6, "n", "vss", "phi_t", "t_pre"),
-    ("Mdly1_n", 0.5, 0.15, 1, "n", "vss", "dly1", "phi_t"),
+# row, left to right, in groups of one channel: (device, w, l, nf, channel, even strips, odd strips, gate)
+# Sizes are those of circuits/nephold_clocks.spice. Each stage's NMOS and PMOS face each other
+# across an n-well edge, so that the weak devices drive short nets: phi_tb's pre-drivers at the
+# first edge, the phi_t stage at the second, and the delay inverters, NOR and NAND nested about
+# the last. Wiring on t_pre delays phi_t's fall at the sampling edge, where it must lead phi_tb.
+GROUPS = [
+    [("Mtb_pre1_load", 4, 1, 1, "n", "vss", "vss", "tb_pre1"),
+     ("Mtb_pre1_n", 4, 0.15, 1, "n", "vss", "tb_pre1", "clk"),
+     ("Mtb_pre2_n", 10, 0.15, 2, "n", "vss", "tb_pre2", "tb_pre1")],
+    [("Mtb_pre1_p", 4, 0.15, 1, "p", "vdd", "tb_pre1", "clk"),
+     ("Mtb_pre2_p", 6, 0.15, 2, "p", "vdd", "tb_pre2", "tb_pre1"),
+     ("Mtb_drv_p", 36, 0.15, 12, "p", "vdd", "phi_tb", "tb_pre2"),
+     ("Mt_drv_p", 18, 0.15, 6, "p", "vdd", "phi_t", "t_pre"),
+     ("Mt_pre_p", 3, 0.15, 1, "p", "vdd", "t_pre", "clk")],
+    [("Mt_pre_n", 1, 0.15, 1, "n", "vss", "t_pre", "clk"),
+     ("Mt_drv_n", 18, 0.15, 6, "n", "vss", "phi_t", "t_pre"),
+     ("Mtb_drv_n", 18, 0.15, 6, "n", "vss", "phi_tb", "tb_pre2")],
+    [("Ms_drv_p", 4, 0.15, 2, "p", "vdd", "strobe", "s_nand"),
+     ("Ms_tie", 1, 0.15, 1, "p", "vdd", "s_mid", "cmp_en"),
+     ("Ms_nand_pe", 1, 0.15, 1, "p", "vdd", "s_nand", "cmp_en"),
+     ("Ms_nand_pb", 1, 0.15, 1, "p", "vdd", "s_nand", "phi_b"),
+     ("Mb_p_clk", 4, 0.15, 2, "p", "b_mid", "phi_b", "clk"),
+     ("Mb_p_late", 4, 0.15, 2, "p", "vdd", "b_mid", "late"),
+     ("Mdly2_p", 1, 0.15, 1, "p", "vdd", "late", "dly1"),
+     ("Mdly1_p", 1, 0.15, 1, "p", "vdd", "dly1", "phi_t")],
+    [("Mdly1_n", 0.5, 0.15, 1, "n", "vss", "dly1", "phi_t"),
+     ("Mdly1_load", 2, 0.5, 1, "n", "vss", "vss", "dly1"),
+     ("Mdly2_n", 1, 0.15, 1, "n", "vss", "late", "dly1"),
+     ("Mlate_load", 1, 0.5, 1, "n", "vss", "vss", "late"),
+     ("Mb_n_late", 1, 0.15, 1, "n", "vss", "phi_b", "late"),
+     ("Mb_tie", 1, 0.15, 1, "n", "vss", "b_mid", "late"),
+     ("Mb_mid_load", 4, 0.5, 1, "n", "vss", "vss", "b_mid"),
+     ("Mb_n_clk", 3, 0.15, 1, "n", "vss", "phi_b", "clk"),
+     ("Mb_load", 3, 1, 1, "n", "vss", "vss", "phi_b"),
+     ("Ms_nand_nb", 2, 0.15, 1, "n", "s_mid", "s_nand", "phi_b"),
+     ("Ms_nand_ne", 2, 0.15, 1, "n", "vss", "s_mid", "cmp_en"),
+     ("Ms_mid_load", 3, 0.5, 1, "n", "vss", "vss", "s_mid"),
+     ("Ms_drv_n", 2, 0.15, 1, "n", "vss", "strobe", "s_nand")],
 ]
 
 # channel tracks from the row upward; the phases take the core's order, phi_b lowest
-TRACKS = ["phi_b", "phi_tb", "phi_t", "dly1", "late", "b_mid", "t_pre", "tb_pre1", "tb_pre2",
-          "s_nand", "s_mid", "clk", "cmp_en", "strobe"]
+TRACKS = ["phi_b", "phi_tb", "phi_t", "tb_pre2", "tb_pre1", "s_nand", "s_mid", "clk", "cmp_en", "strobe"]
+
+# tracks of the weakly driven nets, low over the short devices that they span, in um above the row
+# Through the channel, their risers put about 12 fF on each net and phi_b rose 230 ps later
+# than on the schematic.
+LOCAL = {"dly1": 2.7, "late": 3.2, "b_mid": 3.7, "t_pre": 3.7}
 PHASES = ["phi_b", "phi_tb", "phi_t"]
-INPUTS = ["clk", "cmp_en", "strobe"]
+OUTPUTS = PHASES + ["strobe"]
+INPUTS = ["clk", "cmp_en"]
 
 
 def snap(value):
@@ -158,22 +161,27 @@ def main(path):
     library = gdstk.Library()
     top = library.new_cell("nephold_clocks")
     d = Drawing(top)
-    tallest = max(w / nf for _, w, _, nf, *_ in LEFT + MIDDLE + RIGHT)
+    devices = [device for group in GROUPS for device in group]
+    tallest = max(w / nf for _, w, _, nf, *_ in devices)
     track_y = {net: snap(ROW_Y + tallest + 0.7 + k * TRACK) for k, net in enumerate(TRACKS)}
+    track_y.update({net: snap(ROW_Y + height) for net, height in LOCAL.items()})
     tap_y = ROW_Y - 0.95
+    rail_y = tap_y - 0.4
 
-    # place the three groups, the PMOS in one n-well and the NMOS diffusion 0.9 um clear of it
-    terminals = {net: [] for net in TRACKS}
+    # place the groups, each PMOS group in its own n-well with the NMOS diffusion 0.9 um clear of it
+    terminals = {net: [] for net in TRACKS + list(LOCAL)}
     straps = []
-    spans = {}
+    fingers = []
+    wells = []
     x = 1.3
-    for group, devices in (("left", LEFT), ("middle", MIDDLE), ("right", RIGHT)):
-        if group == "middle":
+    for group in GROUPS:
+        channel = group[0][4]
+        if wells and channel == "n":
+            x = wells[-1][1] + 0.9
+        elif channel == "p":
             x += 0.3
-        elif group == "right":
-            x = spans["middle"][1] + 0.78 + 0.9
         start = x
-        for _, w, l, nf, channel, even, odd, gate in devices:
+        for _, w, l, nf, _, even, odd, gate in group:
             device = mos(d, x, ROW_Y, w, l, nf, channel)
             for index, centre in enumerate(device["strips"]):
                 net = even if index % 2 == 0 else odd
@@ -182,25 +190,42 @@ def main(path):
                 else:
                     terminals[net].append((centre, ROW_Y - 0.1))
             terminals[gate].append((device["gate"], ROW_Y - 0.47))
+            fingers.append((x, device["right"], w / nf))
             x = device["right"] + 0.75
-        spans[group] = (start, x - 0.75)
-    well_left = spans["middle"][0] - 0.18
-    well_right = spans["middle"][1] + 0.78
-    tallest_p = max(w / nf for _, w, _, nf, *_ in MIDDLE)
-    d.rect("nwell", well_left, ROW_Y - 1.13, well_right, ROW_Y + tallest_p + 0.18)
+        if channel == "p":
+            wells.append((start - 0.18, x - 0.75 + 0.78, max(w / nf for _, w, _, nf, *_ in group)))
+    left_edge = 0.2
+    right_edge = x - 0.75 + 0.6
 
-    # tap the substrate and the n-well under the row
-    left_edge = spans["left"][0] - 1.1
-    right_edge = spans["right"][1] + 0.6
-    tap_strip(d, left_edge, tap_y, well_left - 0.6, "p")
-    tap_strip(d, well_right + 0.6, tap_y, right_edge, "p")
-    tap_strip(d, well_left + 0.18, tap_y, well_right - 0.18, "n")
+    # tap the substrate between the n-wells, and each n-well along its bottom
+    edges = [left_edge] + [edge for left, right, _ in wells for edge in (left - 0.6, right + 0.6)] + [right_edge]
+    ground_taps = list(zip(edges[::2], edges[1::2]))
+    for x0, x1 in ground_taps:
+        tap_strip(d, x0, tap_y, x1, "p")
+    for left, right, tallest_p in wells:
+        d.rect("nwell", left, ROW_Y - 1.13, right, ROW_Y + tallest_p + 0.18)
+        tap_strip(d, left + 0.18, tap_y, right - 0.18, "n")
 
-    # join both ground taps on second metal past the n-well tap
+    # join the ground taps on second metal over them, and the n-well taps on a rail below
     d.rect("met2", left_edge, tap_y, right_edge, tap_y + 0.29)
-    for x0, x1 in ((left_edge, well_left - 0.6), (well_right + 0.6, right_edge)):
+    for x0, x1 in ground_taps:
         for k in range(int((x1 - x0 - 0.4) / 2.0) + 1):
             d.rect("via1", x0 + 0.2 + k * 2.0, tap_y + 0.07, x0 + 0.35 + k * 2.0, tap_y + 0.22)
+    d.rect("met2", left_edge, rail_y - 0.15, right_edge, rail_y + 0.15)
+    for left, right, _ in wells:
+        for k in range(int((right - left - 0.8) / 2.0) + 1):
+            centre = left + 0.4 + k * 2.0
+            d.rect("met1", centre - 0.13, rail_y - 0.16, centre + 0.13, tap_y + 0.29)
+            d.via1(centre, rail_y)
+
+    # keep the low tracks clear of taller devices and of each other
+    spans = {net: (min(c for c, _ in terminals[net]) - 0.2, max(c for c, _ in terminals[net]) + 0.2) for net in LOCAL}
+    for net, (x0, x1) in spans.items():
+        if any(left < x1 and right > x0 and finger + 0.7 > LOCAL[net] for left, right, finger in fingers):
+            raise SystemExit(f"{net} spans a device too tall for its low track, reorder the row")
+        if any(other != net and abs(LOCAL[other] - LOCAL[net]) < TRACK and a0 < x1 + 0.2 and a1 > x0 - 0.2
+               for other, (a0, a1) in spans.items()):
+            raise SystemExit(f"{net} overlaps another low track")
 
     # take each supply strip down to its tap
     for centre, strip_top in straps:
@@ -212,13 +237,13 @@ def main(path):
             d.rect("met1", centre - 0.13, bottom, centre + 0.13, track_y[net] + 0.16)
             d.via1(centre, track_y[net])
 
-    # draw the tracks, the phases out to the right edge and the inputs to the left
+    # draw the tracks, the outputs out to the right edge and the inputs to the left
     # phi_t and phi_tb share both ends, so that they run alike to the core
     paired_left = min(centre for net in ("phi_t", "phi_tb") for centre, _ in terminals[net]) - 0.2
     for net, points in terminals.items():
         xs = [centre for centre, _ in points]
         left, right = min(xs) - 0.2, max(xs) + 0.2
-        if net in PHASES:
+        if net in OUTPUTS:
             right = right_edge
         if net in ("phi_t", "phi_tb"):
             left = paired_left
@@ -227,16 +252,16 @@ def main(path):
         d.rect("met2", left, track_y[net] - 0.15, right, track_y[net] + 0.15)
 
     # label every port
-    for net in PHASES:
+    for net in OUTPUTS:
         d.label("met2", net, right_edge - 0.2, track_y[net])
     for net in INPUTS:
         d.label("met2", net, left_edge + 0.2, track_y[net])
     d.label("met1", "vss", left_edge + 0.2, tap_y + 0.145)
-    d.label("met1", "vdd", well_left + 0.4, tap_y + 0.145)
+    d.label("met2", "vdd", left_edge + 0.2, rail_y)
 
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     library.write_gds(path)
-    print(f"wrote {path}: {right_edge - left_edge:.2f} x {track_y[TRACKS[-1]] + 0.16 - (tap_y - 0.18):.2f} um")
+    print(f"wrote {path}: {right_edge - left_edge:.2f} x {track_y[TRACKS[-1]] + 0.16 - (rail_y - 0.16):.2f} um")
 
 
 if __name__ == "__main__":
