@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim gmid wells layout layout-picture test signoff sfdr-tt convergence cpu keeper-check crossings hold-linearity flow logic model-params datasheet-plots clean
+.PHONY: all cosim gmid wells layout layout-picture test signoff sfdr-tt convergence cpu keeper-check crossings hold-linearity phase-order flow logic model-params datasheet-plots clean
 
 all: cosim gmid wells layout
 
@@ -83,6 +83,10 @@ crossings: cosim wells layout
 # hold-node linearity of the drawn core under the followers, recorded in runs/
 hold-linearity: cosim wells layout
 	bash scripts/hold_linearity.sh
+
+# clock phase order of the drawn clock block at the sf and fs corners, recorded in runs/
+phase-order: wells layout
+	$(PYTHON) scripts/phase_order.py
 
 # calibration logic through the stock OpenROAD flow, in build/flow
 flow:
