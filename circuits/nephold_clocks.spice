@@ -37,7 +37,7 @@ XMdly2_n late dly1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.
 * The late device sits at the supply end of the PMOS stack. With its drain on phi_b, the fall
 * of phi_b kicked the weak late node 0.24 V below ground and put 2.13 V across the delay
 * inverter at ff_cold.
-XMb_p_late b_mid late vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58 $ series pair, phi_b rises 220 to 330 ps after the switch gate falls over the corners
+XMb_p_late b_mid late vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58 $ series pair, phi_b rises 330 to 510 ps after the switch turns off over the corners on the drawn block
 XMb_p_clk phi_b clk b_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 as=1.16 ad=0.58 ps=9.16 pd=4.58 $ same as XMb_p_late
 XMb_n_clk phi_b clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ phi_b falls 59 to 76 ps after clk starts to rise, at least 90 ps ahead of phi_t
 XMb_n_late phi_b late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ only holds phi_b low in track
@@ -70,7 +70,7 @@ XMtb_pre1_load vss tb_pre1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 as=1.16 
 XMdly1_load vss dly1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ kick from the rise of phi_t, 0.10 V without it
 XMlate_load vss late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ kick from the stack node, 0.06 V without it
 XMb_mid_load vss b_mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ kick from clk through XMb_p_clk, 0.11 V without it
-XMb_load vss phi_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ kick from clk through the NOR, 0.10 V without it; phi_b still rises 220 to 330 ps after the switch gate
+XMb_load vss phi_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ kick from clk through the NOR, 0.10 V without it; phi_b still rises at least 330 ps after the switch turns off
 XMs_mid_load vss s_mid vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ kick from the rise of cmp_en, 0.11 V without it
 
 .ends

@@ -61,8 +61,8 @@ GROUPS = [
 TRACKS = ["phi_b", "phi_tb", "phi_t", "tb_pre2", "tb_pre1", "s_nand", "s_mid", "clk", "cmp_en", "strobe"]
 
 # tracks of the weakly driven nets, low over the short devices that they span, in um above the row
-# Through the channel, their risers put about 12 fF on each net and phi_b rose 230 ps later
-# than on the schematic.
+# Risers up to the channel put about 12 fF on each of these nets, and phi_b then rose 230 ps
+# later than on the schematic.
 LOCAL = {"dly1": 2.7, "late": 3.2, "b_mid": 3.7, "t_pre": 3.7}
 PHASES = ["phi_b", "phi_tb", "phi_t"]
 OUTPUTS = PHASES + ["strobe"]
@@ -219,7 +219,10 @@ def main(path):
             d.via1(centre, rail_y)
 
     # keep the low tracks clear of taller devices and of each other
-    spans = {net: (min(c for c, _ in terminals[net]) - 0.2, max(c for c, _ in terminals[net]) + 0.2) for net in LOCAL}
+    spans = {}
+    for net in LOCAL:
+        xs = [centre for centre, _ in terminals[net]]
+        spans[net] = (min(xs) - 0.2, max(xs) + 0.2)
     for net, (x0, x1) in spans.items():
         if any(left < x1 and right > x0 and finger + 0.7 > LOCAL[net] for left, right, finger in fingers):
             raise SystemExit(f"{net} spans a device too tall for its low track, reorder the row")
