@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim gmid wells layout layout-picture test signoff sfdr-tt convergence cpu keeper-check crossings hold-linearity flow logic model-params datasheet-plots clean
+.PHONY: all cosim gmid wells layout layout-picture test signoff sfdr-tt convergence cpu keeper-check crossings hold-linearity phase-order flow logic model-params datasheet-plots clean
 
 all: cosim gmid wells layout
 
@@ -19,14 +19,17 @@ wells: build/wells/nephold_diode_pw2dn.spice
 build/wells/nephold_diode_pw2dn.spice: scripts/well_cards.py
 	$(PYTHON) scripts/well_cards.py build/wells
 
-# drawn core and output stage
-layout: build/gds/nephold_core.gds build/gds/nephold_output.gds
+# drawn cells
+layout: build/gds/nephold_core.gds build/gds/nephold_output.gds build/gds/nephold_clocks.gds
 
 build/gds/nephold_core.gds: layout/nephold_core.py
 	$(PYTHON) layout/nephold_core.py build/gds/nephold_core.gds
 
 build/gds/nephold_output.gds: layout/nephold_output.py
 	$(PYTHON) layout/nephold_output.py build/gds/nephold_output.gds
+
+build/gds/nephold_clocks.gds: layout/nephold_clocks.py
+	$(PYTHON) layout/nephold_clocks.py build/gds/nephold_clocks.gds
 
 # picture of the drawn core, committed
 layout-picture: build/gds/nephold_core.gds
@@ -83,6 +86,10 @@ crossings: cosim wells layout
 # hold-node linearity of the drawn core under the followers, recorded in runs/
 hold-linearity: cosim wells layout
 	bash scripts/hold_linearity.sh
+
+# clock phase order of the drawn clock block at the sf and fs corners, recorded in runs/
+phase-order: wells layout
+	$(PYTHON) scripts/phase_order.py
 
 # calibration logic through the stock OpenROAD flow, in build/flow
 flow:
