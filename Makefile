@@ -3,9 +3,9 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim gmid wells layout layout-picture test signoff sfdr-tt convergence cpu keeper-check crossings hold-linearity phase-order flow logic model-params datasheet-plots clean
+.PHONY: all cosim gmid wells layout extracted layout-picture test signoff sfdr-tt convergence cpu keeper-check crossings hold-linearity phase-order flow logic model-params datasheet-plots clean
 
-all: cosim gmid wells layout
+all: cosim gmid wells layout extracted
 
 # calibration logic for d_cosim, from source
 cosim: build/cosim/nephold_cal_cosim.so
@@ -30,6 +30,13 @@ build/gds/nephold_output.gds: layout/nephold_output.py
 
 build/gds/nephold_clocks.gds: layout/nephold_clocks.py
 	$(PYTHON) layout/nephold_clocks.py build/gds/nephold_clocks.gds
+
+# the output stage's extraction with its fingers merged, which the lane simulates
+extracted: build/extracted/nephold_output_reduced.spice
+
+build/extracted/nephold_output_reduced.spice: build/gds/nephold_output.gds scripts/reduce_extraction.py
+	signoff extract signoff/nephold_output.toml nephold_output
+	$(PYTHON) scripts/reduce_extraction.py build/extracted/nephold_output.spice $@
 
 # picture of the drawn core, committed
 layout-picture: build/gds/nephold_core.gds

@@ -27,7 +27,6 @@ set num_threads=1
 
 * short transient into the track phase of clock 4
 save all
-+ @m.xdut.xfollowerp.xms.msky130_fd_pr__nfet_01v8[id] @m.xdut.xfollowern.xms.msky130_fd_pr__nfet_01v8[id]
 tran 10p 17.5n 0 10p
 .include $ROOT/benches/opcheck.inc
 alter vkeepgatep dc = $tran_gatep
@@ -67,7 +66,8 @@ end
 
 * operating point against the transient
 let error_gate = max(abs(v(xdut.xcore.xsamplerp_gate) - $tran_gatep), abs(v(xdut.xcore.xsamplern_gate) - $tran_gaten))
-let error_sink = max(abs(@m.xdut.xfollowerp.xms.msky130_fd_pr__nfet_01v8[id]/$tran_sinkp - 1), abs(@m.xdut.xfollowern.xms.msky130_fd_pr__nfet_01v8[id]/$tran_sinkn - 1))
+let error_nbias_mv = abs(v(xdut.xoutput.nbias) - $tran_nbias)*1e3
+echo "op_nbias_error_mv = $&error_nbias_mv"
 let error_gate_mv = error_gate*1e3
 echo "op_gate_error_mv = $&error_gate_mv"
 let error_well = max(abs(v(xdut.wellp) - $tran_wellp), abs(v(xdut.welln) - $tran_welln))
@@ -81,8 +81,10 @@ if error_well > 5e-3
   echo "Error: switch wells in the operating point differ from the transient"
   quit 1
 end
-if error_sink > 0.05
-  echo "Error: sink currents in the operating point differ from the transient"
+* The sinks' gate within 1 mV, with their drains held by the output check, keeps each
+* sink's current within 3 %, since its gm over its current stays below 25 per volt.
+if error_nbias_mv > 1
+  echo "Error: the sinks' gate in the operating point differs from the transient"
   quit 1
 end
 .include $ROOT/benches/outcheck.inc

@@ -7,13 +7,11 @@ let tran_gatep = v(xdut.xcore.xsamplerp_gate)[last]
 let tran_gaten = v(xdut.xcore.xsamplern_gate)[last]
 let tran_wellp = v(xdut.wellp)[last]
 let tran_welln = v(xdut.welln)[last]
-let tran_sinkp = @m.xdut.xfollowerp.xms.msky130_fd_pr__nfet_01v8[id][last]
-let tran_sinkn = @m.xdut.xfollowern.xms.msky130_fd_pr__nfet_01v8[id][last]
+let tran_nbias = v(xdut.xoutput.nbias)[last]
 set tran_holdp = $&tran_holdp
 set tran_holdn = $&tran_holdn
 set tran_gatep = $&tran_gatep
 set tran_gaten = $&tran_gaten
 set tran_wellp = $&tran_wellp
 set tran_welln = $&tran_welln
-set tran_sinkp = $&tran_sinkp
-set tran_sinkn = $&tran_sinkn
+set tran_nbias = $&tran_nbias

@@ -31,14 +31,14 @@ vholdcmp hold_cmp 0 0
 set num_threads=1
 
 * start from a dead circuit
-save v(xdut.nbias) v(xdut.pbias)
+save v(xdut.xoutput.nbias) v(xdut.pbias)
 tran 10p 200n 0 10p
 
 * final values from the end of the record, which must be flat over its last 40 ns
 let last = length(time) - 1
-let final_n = v(xdut.nbias)[last]
+let final_n = v(xdut.xoutput.nbias)[last]
 let final_p = v(xdut.pbias)[last]
-meas tran early_n find v(xdut.nbias) at=160n
+meas tran early_n find v(xdut.xoutput.nbias) at=160n
 meas tran early_p find v(xdut.pbias) at=160n
 let drift = max(abs(early_n/final_n - 1), abs(early_p/final_p - 1))
 echo "final_nbias_v = $&final_n"
@@ -50,7 +50,7 @@ if drift > 1e-3
 end
 
 * last time that either node is outside 0.5 % of its final value
-let apart_n = abs(v(xdut.nbias)/final_n - 1)
+let apart_n = abs(v(xdut.xoutput.nbias)/final_n - 1)
 let apart_p = abs(v(xdut.pbias)/final_p - 1)
 let apart = (apart_n + apart_p + abs(apart_n - apart_p))/2
 meas tran settle when apart=5e-3 cross=last
