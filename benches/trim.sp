@@ -1,13 +1,13 @@
 Nephold trim reach and step
 .include $ROOT/benches/supply.inc
 
-* followers, DAC, comparator and loads, hold nodes from the bench
+* output stage, comparator and loads, hold nodes from the bench
+.include $ROOT/circuits/nephold_output.spice
 .param code=32 vin=0
 vholdp holdp 0 {vcm + vin/2}
 vholdn holdn 0 {vcm - vin/2}
-xbias ibias nbias pbias vdd vss nephold_bias
-xfollowerp holdp outp nbias vdd vss nephold_follower
-xfollowern holdn outn nbias vdd vss nephold_follower
+xoutput holdp holdn outp outn ibias pbias trim5 trim4 trim3 trim2 trim1 trim0
++ trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 done done_b vdd vss nephold_output
 xcomparator outp outn strobe dec vss vss vdd vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd pbias vdd vss
 + nephold_comparator
 vstrobe strobe 0 0
@@ -37,8 +37,6 @@ xi0a code0 vss vss vdd vdd trimb0 sky130_fd_sc_hd__inv_1
 xi0b trimb0 vss vss vdd vdd trim0 sky130_fd_sc_hd__inv_1
 xida donelow vss vss vdd vdd done_b sky130_fd_sc_hd__inv_1
 xidb done_b vss vss vdd vdd done sky130_fd_sc_hd__inv_1
-xtrim outp outn trim5 trim4 trim3 trim2 trim1 trim0 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0
-+ done done_b pbias vdd vss nephold_trimdac
 
 .control
 set num_threads=1
@@ -73,7 +71,8 @@ while $code < 64
 end
 let up = abs($balance_63 - $balance_32)*1000
 let down = abs($balance_32 - $balance_0)*1000
-let step = abs($balance_32 - $balance_31)*1000
+* The midscale step keeps its sign, so that a code that moves the outputs the wrong way shows.
+let step = ($balance_31 - $balance_32)*1000
 let range = up
 if down < up
   let range = down
