@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim gmid wells layout extracted layout-picture test signoff sfdr-tt convergence cpu keeper-check crossings hold-linearity phase-order flow logic model-params datasheet-plots clean
+.PHONY: all cosim gmid wells layout extracted layout-picture test signoff sfdr-tt convergence cpu keeper-check crossings hold-linearity phase-order drift-reach flow logic model-params datasheet-plots clean
 
 all: cosim gmid wells layout extracted
 
@@ -97,6 +97,10 @@ hold-linearity: cosim wells layout
 # clock phase order of the drawn clock block at the sf and fs corners, recorded in runs/
 phase-order: wells layout
 	$(PYTHON) scripts/phase_order.py
+
+# offset after a temperature change over the trim's reach, recorded in runs/
+drift-reach: cosim wells layout extracted
+	$(PYTHON) scripts/drift_reach.py
 
 # calibration logic through the stock OpenROAD flow, in build/flow
 flow:

@@ -16,9 +16,16 @@ CALIBRATED_CLOCKS = (70, 71, 72)
 # second record: idle clocks, then hold_cmp high from 56 ns and the ramp from clock 15
 IDLE_CLOCKS = (10, 11, 12)
 RAMP_FIRST_CLOCK = 15
-# a wider ramp than the offset bench's, for the larger offsets after the move
-RAMP_LOW = -6e-3
-RAMP_LEVELS = 61
+# a wider, coarser ramp than the offset bench's, for the larger offsets after the move
+RAMP_LOW = -16e-3
+RAMP_STEP = 0.5e-3
+RAMP_LEVELS = 65
+
+
+def lane_code(calibration, vdd):
+    """The lane's code at the end of the calibration record, from its port."""
+    time, wave = calibration
+    return sum(int(wave[f"code{bit}"][-1] > vdd / 2) << bit for bit in range(6))
 
 
 def analyse(calibration, second, vdd):
@@ -35,7 +42,7 @@ def analyse(calibration, second, vdd):
 
     time, wave = second
     decision, output, gain = offset_post.ramp_offsets(time, wave, vdd, RAMP_FIRST_CLOCK, IDLE_CLOCKS,
-                                                        RAMP_LOW, RAMP_LEVELS)
+                                                        RAMP_LOW, RAMP_LEVELS, RAMP_STEP)
     return cal_clocks, float(np.mean(calibrated)) / gain, decision, output, gain
 
 
@@ -43,11 +50,12 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
     calibration = measure.load_wrdata(os.path.join(folder, "drift_calibration.txt"),
-                                      ["done", "outp", "outn"])
+                                      ["done", "outp", "outn"] + [f"code{bit}" for bit in range(5, -1, -1)])
     second = measure.load_wrdata(os.path.join(folder, "drift.txt"),
                                  ["dec", "strobe", "ramp", "outp", "outn"])
     cal_clocks, before, decision, output, gain = analyse(calibration, second, vdd)
     print(f"drift_cal_clocks = {cal_clocks}")
+    print(f"drift_trim_code = {lane_code(calibration, vdd)}")
     print(f"drift_output_before_signed_mv = {before * 1e3:.3f}")
     print(f"drift_offset_mv = {abs(decision) * 1e3:.3f}")
     print(f"drift_offset_signed_mv = {decision * 1e3:.3f}")

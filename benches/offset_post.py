@@ -18,6 +18,7 @@ BEFORE_LEVELS = 25
 AFTER_FIRST_CLOCK = 75
 # fine ramp from -4 mV by 0.2 mV a clock
 AFTER_LOW = -4e-3
+AFTER_STEP = 0.2e-3
 AFTER_LEVELS = 41
 IDLE_CLOCKS = 4
 READ_BEFORE_TRACK = 100e-12
@@ -73,11 +74,12 @@ def decision_arrivals(time, dec, vdd, start, stop):
     return max(arrivals), min(arrivals)
 
 
-def ramp_offsets(time, wave, vdd, first_clock, idle_clocks, low=AFTER_LOW, count=AFTER_LEVELS):
-    """Decision offset on the fine ramp from first_clock, and the outputs held in the idle
-    clocks referred to the input through the gain fitted on the same ramp, in volts, with
-    that gain."""
-    levels = [low + 0.2e-3 * index for index in range(count)]
+def ramp_offsets(time, wave, vdd, first_clock, idle_clocks, low=AFTER_LOW, count=AFTER_LEVELS,
+                 step=AFTER_STEP):
+    """Decision offset on the ramp from first_clock, and the outputs held in the idle clocks
+    referred to the input through the gain fitted on the same ramp, in volts, with that
+    gain."""
+    levels = [low + step * index for index in range(count)]
     clocks = range(first_clock, first_clock + count)
     if np.max(np.abs(measure.sample_at(time, wave["ramp"], read_instants(clocks)) - levels)) > 1e-6:
         raise measure.MeasureError("the ramp in the record is not the one expected")
