@@ -34,9 +34,9 @@ vholdcmp hold_cmp 0 pwl(0 {vdd} 124.5n {vdd} {124.5n+edge} 0 296n 0 {296n+edge} 
 .control
 set num_threads=1
 
-save v(xdut.dec) v(done) v(xdut.strobe) v(ramp) v(outp) v(outn) v(noisewindow)
+save v(xdut.dec) v(done) v(xdut.strobe) v(ramp) v(outp) v(outn) v(noisewindow) v(xdut.pbias)
 tran 10p 464n 0 10p
 meas tran decision_noise max v(noisewindow)
-wrdata offset.txt v(xdut.dec) v(done) v(xdut.strobe) v(ramp) v(outp) v(outn)
+wrdata offset.txt v(xdut.dec) v(done) v(xdut.strobe) v(ramp) v(outp) v(outn) v(xdut.pbias)
 .endc
 .end

@@ -111,12 +111,24 @@ def analyse(time, wave, vdd):
     return before, cal_clocks, idle, after, output, gain, latest, earliest
 
 
+def pbias_kick(time, pbias, done_at):
+    """Largest move of pbias from its level at the last idle read, from the clock before done
+    to that read, and its spread over the idle reads, in volts."""
+    reads = measure.sample_at(time, pbias, read_instants(OUTPUT_CLOCKS))
+    window = (time >= done_at - PERIOD) & (time <= read_instants(OUTPUT_CLOCKS)[-1])
+    if not window.any():
+        raise measure.MeasureError("no points between done and the idle reads")
+    return float(np.max(np.abs(pbias[window] - reads[-1]))), float(np.ptp(reads))
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
     time, wave = measure.load_wrdata(os.path.join(folder, "offset.txt"),
-                                     ["dec", "done", "strobe", "ramp", "outp", "outn"])
+                                     ["dec", "done", "strobe", "ramp", "outp", "outn", "pbias"])
     before, cal_clocks, idle, offset, output, gain, latest, earliest = analyse(time, wave, vdd)
+    done_at = measure.first_rise(time, wave["done"], vdd / 2, after=RELEASE)
+    kick, spread = pbias_kick(time, wave["pbias"], done_at)
     print(f"offset_before_mv = {before * 1e3:.2f}")
     print(f"cal_clocks = {cal_clocks}")
     print(f"idle_strobes = {idle}")
@@ -127,6 +139,8 @@ def main():
     print(f"follower_gain = {gain:.4f}")
     print(f"dec_arrival_ns = {latest * 1e9:.4f}")
     print(f"dec_earliest_ns = {earliest * 1e9:.4f}")
+    print(f"pbias_kick_mv = {kick * 1e3:.3f}")
+    print(f"pbias_read_spread_uv = {spread * 1e6:.1f}")
 
 
 if __name__ == "__main__":

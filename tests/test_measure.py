@@ -242,3 +242,18 @@ def test_decision_arrival_needs_a_decision():
     time, dec = dec_wave([30e-9])
     with pytest.raises(measure.MeasureError):
         offset_post.decision_arrivals(time, dec, 1.8, 0.0, 20e-9)
+
+
+def test_pbias_kick_and_read_spread():
+    print("pbias dips 12 mV after done and is 30 uV apart over the idle reads")
+    time = np.arange(0.0, 300e-9, 10e-12)
+    done_at = 274.5e-9
+    pbias = np.full_like(time, 1.0)
+    pbias[(time > done_at) & (time < done_at + 2e-9)] = 0.988
+    reads = offset_post.read_instants(offset_post.OUTPUT_CLOCKS)
+    pbias[time >= reads[-1] - 50e-12] = 1.00003
+    kick, spread = offset_post.pbias_kick(time, pbias, done_at)
+    assert kick == pytest.approx(0.01203, abs=1e-6)
+    assert spread == pytest.approx(30e-6, abs=1e-7)
+    with pytest.raises(measure.MeasureError):
+        offset_post.pbias_kick(time, pbias, 400e-9)
