@@ -58,7 +58,10 @@ GROUPS = [
 ]
 
 # channel tracks from the row upward; the phases take the core's order, phi_b lowest
-TRACKS = ["phi_b", "phi_tb", "phi_t", "tb_pre2", "tb_pre1", "s_nand", "s_mid", "clk", "cmp_en", "strobe"]
+# clk runs on top, two empty tracks clear of the rest. Beside cmp_en its 40 ps edges coupled
+# 6.2 fF into that net and kicked it 0.24 V past vdd at ss_hot in the lane.
+TRACKS = ["phi_b", "phi_tb", "phi_t", "tb_pre2", "tb_pre1", "s_nand", "s_mid", "cmp_en", "strobe",
+          None, None, "clk"]
 
 # tracks of the weakly driven nets, low over the short devices that they span, in um above the row
 # Risers up to the channel put about 12 fF on each of these nets, and phi_b then rose 230 ps
@@ -163,13 +166,13 @@ def main(path):
     d = Drawing(top)
     devices = [device for group in GROUPS for device in group]
     tallest = max(w / nf for _, w, _, nf, *_ in devices)
-    track_y = {net: snap(ROW_Y + tallest + 0.7 + k * TRACK) for k, net in enumerate(TRACKS)}
+    track_y = {net: snap(ROW_Y + tallest + 0.7 + k * TRACK) for k, net in enumerate(TRACKS) if net}
     track_y.update({net: snap(ROW_Y + height) for net, height in LOCAL.items()})
     tap_y = ROW_Y - 0.95
     rail_y = tap_y - 0.4
 
     # place the groups, each PMOS group in its own n-well with the NMOS diffusion 0.9 um clear of it
-    terminals = {net: [] for net in TRACKS + list(LOCAL)}
+    terminals = {net: [] for net in TRACKS + list(LOCAL) if net}
     straps = []
     fingers = []
     wells = []
