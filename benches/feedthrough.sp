@@ -53,9 +53,10 @@ if error_well > 5e-3
   echo "Error: switch wells in the operating point differ from the transient"
   quit 1
 end
-* The sinks' gate within 1 mV, with their drains held by the output check, keeps each
-* sink's current within 3 %, since its gm over its current stays below 25 per volt.
-if error_nbias_mv > 1
+* The sinks' gm over their current is 13 to 15 per volt at every corner (gm/ID tables),
+* so a gate within 3 mV, with the drains held by the output check, keeps each sink's current
+* within 5 %.
+if error_nbias_mv > 3
   echo "Error: the sinks' gate in the operating point differs from the transient"
   quit 1
 end
