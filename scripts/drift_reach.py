@@ -14,7 +14,8 @@ OFFSETS = ["-40m", "-20m", "0", "20m", "40m"]
 CORNERS = {"ss_cold": "calibrated at 0 C, read at 85 C", "ss_hot": "calibrated at 85 C, read at 0 C"}
 MOVE_C = 85.0
 LIMIT_MV = 3.0
-# output offset that a lane keeps after trim, the largest over the offset rows' seeds
+# margin kept for the output offset that a lane keeps after trim, above the largest that the
+# offset rows read over their seeds
 TRIMMED_MV = 1.5
 DISTANCES = [2, 4, 8, 16, 24, 31]
 FIGURES = ["drift_trim_code", "drift_output_before_signed_mv", "drift_output_offset_signed_mv"]
@@ -31,6 +32,9 @@ def figures(folder):
         raise RuntimeError(f"no post.log in {folder}")
     with open(path, encoding="latin-1") as handle:
         text = handle.read()
+    errors = re.findall(r"^drift_post: error: (.*)$", text, re.MULTILINE)
+    if errors:
+        raise RuntimeError(errors[0])
     found = {}
     for name in FIGURES:
         values = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
@@ -54,11 +58,21 @@ def slope(rows):
 def main():
     command = ["signoff", "sim", "signoff/nephold.toml", "drift", "--corner", ",".join(CORNERS),
                "--samples", "0", "--at", "trim_offset=" + ",".join(OFFSETS), "-j", "3", "--out", OUT]
-    log(" ".join(command))
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    sys.stdout.write(result.stdout)
+    returncode = 0
+    if "--record-only" in sys.argv[1:]:
+        log(f"reading the runs already in {os.path.relpath(OUT, ROOT)}")
+        returncode = int(open(os.path.join(OUT, "returncode")).read())
+    else:
+        log(" ".join(command))
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        sys.stdout.write(result.stdout)
+        returncode = result.returncode
+        with open(os.path.join(OUT, "returncode"), "w") as handle:
+            handle.write(f"{returncode}\n")
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
     lines = [f"# Written by scripts/drift_reach.py (make drift-reach) on the drift bench, "
-             f"trim offsets {', '.join(OFFSETS)}, no mismatch.", ""]
+             f"trim offsets {', '.join(OFFSETS)}, no mismatch, tree of commit {commit}.", ""]
     failures = []
     for corner, move in CORNERS.items():
         rows = []
@@ -86,8 +100,8 @@ def main():
             lines.append(f"  {distance:2d} codes from midscale: {drift:.2f} mV over the move, "
                          f"recalibrate within {min(allowed, MOVE_C):.0f} C")
         lines.append("")
-    if result.returncode != 0:
-        failures.append(f"signoff sim exited with {result.returncode}")
+    if returncode != 0:
+        failures.append(f"signoff sim exited with {returncode}")
     lines += [f"failure: {failure}" for failure in failures] or ["failures: none"]
     with open(RECORD, "w") as handle:
         handle.write("\n".join(lines) + "\n")
