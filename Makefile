@@ -59,8 +59,9 @@ model-params: cosim wells layout
 
 # datasheet plots and table from one whole sign-off run, committed
 RUN ?= build/signoff/nephold
+SOURCE ?= the run in $(RUN)
 datasheet-plots:
-	$(PYTHON) scripts/datasheet_plots.py $(RUN) doc
+	$(PYTHON) scripts/datasheet_plots.py $(RUN) doc runs/datasheet_rows.md "$(SOURCE)"
 	cp $(RUN)/spec/values.csv runs/datasheet_values.csv
 
 # calibration logic bench and reset test in Icarus
