@@ -49,6 +49,7 @@ xieb enable_b vss vss vdd vdd cmp_en sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
+op
 set supply = $&v(vdd)
 
 * threshold at the hold nodes by bisection, at codes 0 and 63

@@ -13,10 +13,9 @@ ibias vdd ibias 50u
 vholdp holdp 0 dc {vcm} ac 1
 eholdn holdn 0 holdp 0 1
 
-* followers, DAC, comparator and loads
-xbias ibias nbias pbias vdd vss nephold_bias
-xfollowerp holdp outp nbias vdd vss nephold_follower
-xfollowern holdn outn nbias vdd vss nephold_follower
+* output stage, comparator and loads
+xoutput holdp holdn outp outn ibias pbias trim5 trim4 trim3 trim2 trim1 trim0
++ trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 done done_b vdd vss nephold_output
 xcomparator outp outn strobe dec vss vss vdd vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd pbias vdd vss
 + nephold_comparator
 vstrobe strobe 0 0
@@ -46,8 +45,6 @@ xi0a code0 vss vss vdd vdd trimb0 sky130_fd_sc_hd__inv_1
 xi0b trimb0 vss vss vdd vdd trim0 sky130_fd_sc_hd__inv_1
 xida donein vss vss vdd vdd done_b sky130_fd_sc_hd__inv_1
 xidb done_b vss vss vdd vdd done sky130_fd_sc_hd__inv_1
-xtrim outp outn trim5 trim4 trim3 trim2 trim1 trim0 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0
-+ done done_b pbias vdd vss nephold_trimdac
 
 .control
 set num_threads=1

@@ -91,3 +91,17 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - With the comparator's own trim merged, the model bench stopped in Icarus on every corner, because the model reads the comparator's trim step and the bench's parameter file lacked it (the committed typical file carried it by hand). The bench now writes it from the comparator bench's step at each corner times the follower gain that it measures, and `make model-params` remakes the typical file with it (`signoff sim` of the model bench at the four corners, then the logic bench with 0 failures).
 - After the comparator's trim was merged, device stress at ff_cold read 2.009 V. The new select drive short_b, one inv_1 on 32 µm of select gates, drifts 0.12 V above vdd 0.5 ns after power-up, and the strobe, the trim inverters' outputs and the comparator's trim switches see kicks of 1.95 to 1.98 V. Loads on the comparator's latch outputs and set-reset nodes, and a slower strobe inverter, took its own nodes from 2.000 to 1.962 V before the merge. The rest is listed.
 - Three attempts to make the model agree at every corner failed (T4). The mechanisms came from block simulations: the follower's current and its hold-to-output and output capacitances against Vgs, the bias network's coupling between the outputs (two poles and 15.6 fF at tt), the switch's turn-on delay (420 ps at tt, 590 ps at ss_hot) and the pedestal with the lane's 50 Ω source (−34.4 mV at tt against −21.9 mV from an ideal source). In Icarus the errors read 4.9, 6.4, 6.7 and 5.2 dB at tt, ss_cold, ss_hot and ff_cold, and two Python prototypes of the same equations, one with the pedestal's dependence on slope and one without its curvature, read 5.2/2.7/2.1/2.0 and 1.3/4.9/6.8/0.1 dB. At ss_hot the output's third harmonic is the difference of the hold node's (−67.0 dB) and the followers' own (−70.8 dB, opposite sign), so a 10 % error in either moves SFDR by about 2 dB. The model keeps the sampler-only equations, and the corner row is listed (model bench runs of cd649c0's circuit and later).
+
+## Drawn lane
+
+- A first retiming kept the search on the rising edge and took dec into a falling-edge flop, to be read one clock later. The flop's output then reached the code flops in half a cycle, and the slow corner's setup slack read −0.92 ns. The whole search now runs on the falling edge, which reads dec a full cycle after the sampling edge that launched it (stock flow, `signoff sim` of the flow bench).
+- Synthesis folded dec into the first gates of the code logic (an or4b and an or4 of about 0.9 ns each at the slow corner), so it still missed by 0.43 ns. Both outcomes are kept as nets of their own, which leaves dec on the last select: setup slack 0.78 ns on the decision path and 0.083 ns overall, on the trim output.
+- The search's 117 cells sat at 87 % utilization in the 40 µm core and detailed placement failed. The die is 60 µm square.
+- The enable flop, on the rising edge, took its input from the falling-edge state through the whole finishing condition, −1.25 ns at the slow corner. It reads only the vote count and the lane's last bit, which end the search.
+- Magic extracts every finger as a device of its own, 376 in the output stage, and an sfdr run at tt had taken more than twice the CPU of the schematic before it was stopped. `scripts/reduce_extraction.py` merges the fingers of each device back (28 transistors, 77 shorted dummies dropped, every capacitor kept), and the lane simulates that netlist through the cell's `extracted` key: 357 s of CPU for the sfdr run at tt (`signoff sim` on commit af0dc34).
+- The extracted output stage has no sink device that a deck can name. The operating-point checks hold the sinks' shared gate within 3 mV of the transient instead of each sink's current within 5 %, since the sinks run at 13 to 15 per volt of gm over current (gm/ID tables), with the drains already held by the output check.
+- With the output stage and the clock block drawn, device stress at ss_hot read 1.952 V on cmp_en. In the clock block clk ran on the track beside cmp_en for about 70 µm, and its 40 ps edges coupled 6.2 fF into that net. clk now runs on the top track, two empty tracks clear of the rest (1.25 fF to cmp_en), and stress at ss_hot reads 1.815 V (`signoff sim` of sfdr at ss_hot, 45 µA, on scratch netlists of commit fb5d597).
+- The drawn output stage took the hold nodes at ss_hot with 45 µA from 76.3 dB with its schematic to 61.3 dB (outputs 77.3 and 64.4 dB). Its extraction put about 200 fF of each output's capacitance on the supplies (135 fF to vdd, which includes the follower well's junction that nephold_wells also carries, and 65 fF to vss), about a fifth of the load that a follower slews on a falling step. With those capacitors deleted from the netlist the hold nodes read 70.9 dB, and with the 30 fF from each output to nbias deleted instead, 61.4 dB (`signoff sim` of sfdr at ss_hot, 45 µA, on scratch copies of the netlist of commit fb5d597). The output stage is being redrawn with shorter output runs and no supply shields beside them.
+- In the output stage's first layout a dummy PMOS with its gate on pbias counted as a device in LVS, nbias was shorted to vss under the link resistor, adjacent sink rows coupled outp to outn by 22 fF, and nephold_wells could not be listed as a cell with no layout in a configuration of kind analog. Dummies now hold their gates at their own supply, the vss track stops at the mirror, a track runs between the outputs in every sink row (10.6 fF), and the output bench includes the wells' file.
+- In the clock block's first layout, with one n-well and 70 µm tracks, dly1 carried 15 fF and late 16 fF, and phi_b rose 676 ps after the clock's fall at tt. Each stage now faces its pair across an n-well edge, and the weak nets run on low tracks (592 ps). The drawn phi_b still rises 333 to 510 ps after a switch turns off, against the 100 to 300 ps of the block's budget, and body_phase_gap holds at 257 to 439 ps. With t_pre routed across the row, phi_tb rose only 7 ps after phi_t fell at tt, and the t_pre inverter now sits beside the phi_t driver (28.6 ps).
+- At the kit's sf corner with 1.71 V and 0 °C, phi_t rises 0.8 ps before phi_tb falls at the start of track, because phi_tb's path has two NMOS-driven transitions there and phi_t's one (`make phase-order`, `runs/phase_order.txt`). Weakening the t_pre pull-down would fix it without touching the sampling edge, and it is listed.
