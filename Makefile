@@ -19,11 +19,14 @@ wells: build/wells/nephold_diode_pw2dn.spice
 build/wells/nephold_diode_pw2dn.spice: scripts/well_cards.py
 	$(PYTHON) scripts/well_cards.py build/wells
 
-# drawn core
-layout: build/gds/nephold_core.gds
+# drawn cells
+layout: build/gds/nephold_core.gds build/gds/nephold_comparator.gds
 
 build/gds/nephold_core.gds: layout/nephold_core.py
 	$(PYTHON) layout/nephold_core.py build/gds/nephold_core.gds
+
+build/gds/nephold_comparator.gds: layout/nephold_comparator.py
+	$(PYTHON) layout/nephold_comparator.py build/gds/nephold_comparator.gds
 
 # picture of the drawn core, committed
 layout-picture: build/gds/nephold_core.gds

@@ -173,16 +173,4 @@ XMoutb_load vss outb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 as=0.29 ad=0
 XMsr_set_load vss sr_set vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ kick from set_b on the stack node
 XMsr_clear_load vss sr_clear vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matches XMsr_set_load
 
-* add wire estimates
-Cwire_xa xa vss 2f
-Cwire_xb xb vss 2f
-Cwire_outa outa vss 2f
-Cwire_outb outb vss 2f
-Cwire_strobe_b strobe_b vss 3f
-Cwire_dec dec vss 3f
-Cwire_gp gp vss 3f
-Cwire_gn gn vss 3f
-Cwire_ia ia vss 2f
-Cwire_ib ib vss 2f
-
 .ends
