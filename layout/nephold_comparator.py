@@ -92,8 +92,8 @@ def gate_bar(d, x0, x1, y, pad_x):
     d.rect("met1", pad_x - 0.13, y - 0.145, pad_x + 0.13, y + 0.145)
 
 
-def mos(d, x, y, w, l, nf, channel, lvt=False):
-    """Fingers run up from (x, y); the gate bar lies below, contacted at its left end.
+def mos(d, x, y, w, l, nf, channel, lvt=False, gate_right=False):
+    """Fingers run up from (x, y); the gate bar lies below, contacted at its left or right end.
 
     Returns the strip centres, the top of the diffusion, the gate pad and the right edge."""
     finger = w / nf
@@ -108,19 +108,24 @@ def mos(d, x, y, w, l, nf, channel, lvt=False):
     gates = [snap(x + SD + i * (l + SD)) for i in range(nf)]
     for gate in gates:
         d.rect("poly", gate, y - 0.51, gate + l, y + finger + 0.13)
-    gate_bar(d, x - 0.55, max(x - 0.22, gates[-1] + l), y - 0.36, x - 0.385)
+    if gate_right:
+        pad = x + width + 0.385
+        gate_bar(d, min(x + width + 0.22, gates[0]), x + width + 0.55, y - 0.36, pad)
+    else:
+        pad = x - 0.385
+        gate_bar(d, x - 0.55, max(x - 0.22, gates[-1] + l), y - 0.36, pad)
 
     # contact every strip
     strips = [snap(x + SD / 2 + i * (l + SD)) for i in range(nf + 1)]
     for centre in strips:
         contact_column(d, centre, y + 0.06, y + finger - 0.06)
-    return dict(strips=strips, top=y + finger, gates=[(x - 0.385, y - 0.505)], right=x + width)
+    return dict(strips=strips, top=y + finger, gates=[(pad, y - 0.505)], right=x + width)
 
 
 def pair(d, x, y, pattern):
     """Input pair fingers of 1 um in two-finger units that share their source strips.
 
-    Units marked A take gp from a bar below, units marked B take gn from a bar above."""
+    Units marked A take their gate from the bar below and units marked B from the bar above."""
     nf, l, finger = 2 * len(pattern), 0.15, 1.0
     width = nf * l + (nf + 1) * SD
     d.rect("diff", x, y, x + width, y + finger)
@@ -158,11 +163,13 @@ def device(name, w, l, nf, strips, gate, lvt=False):
     return dict(kind="mos", name=name, w=w, l=l, nf=nf, strips=strips, gates=[gate], lvt=lvt)
 
 
-def pair_units(pattern):
+def pair_units(pattern, below):
+    """A row of the pair; the units marked A are the gp side when below is gp."""
+    above = SWAP[below]
     strips = ["tail"]
     for unit in pattern:
-        strips += ["xa" if unit == "A" else "xb", "tail"]
-    return dict(kind="pair", name="pair", pattern=pattern, strips=strips, gates=["gp", "gn"])
+        strips += ["xa" if (unit == "A") == (below == "gp") else "xb", "tail"]
+    return dict(kind="pair", name="pair", pattern=pattern, strips=strips, gates=[below, above])
 
 
 def mirror(devices, swap):
@@ -172,25 +179,28 @@ def mirror(devices, swap):
         flipped = dict(entry)
         flipped["strips"] = [swap.get(net, net) for net in reversed(entry["strips"])]
         flipped["gates"] = [swap.get(net, net) for net in entry["gates"]]
+        flipped["gate_right"] = not entry.get("gate_right", False)
         right.append(flipped)
     return right
 
 
 SWAP = dict(xa="xb", outa="outb", ia="ib", sink_a="sink_b", clear_b="set_b", sr_clear="sr_set",
-            dec_b="dec", inp="inp", gp="gn", short="short_b", vss="vss")
+            dec_b="dec", gp="gn", short="short_b")
+SWAP.update({f"ctrim{bit}": f"ctrimb{bit}" for bit in range(6)})
 SWAP.update({b: a for a, b in list(SWAP.items())})
 
 
 def rows():
     """Device rows from the bottom, each (channel, devices, labelled gates)."""
     select = [device("sel_pn", 16, 0.15, 4, ["inn", "gp", "inn", "gp", "inn"], "vss", lvt=True),
-              device("sel_pp", 16, 0.15, 4, ["inp", "gp", "inp", "gp", "inp"], "vdd", lvt=True),
-              device("sel_np", 16, 0.15, 4, ["inp", "gn", "inp", "gn", "inp"], "short", lvt=True),
-              device("sel_nn", 16, 0.15, 4, ["inn", "gn", "inn", "gn", "inn"], "short_b", lvt=True)]
+              device("sel_pp", 16, 0.15, 4, ["inp", "gp", "inp", "gp", "inp"], "vdd", lvt=True)]
+    select += mirror(select, dict(gp="gn", vss="short_b", vdd="short"))
     tail = device("tail", 16, 0.15, 8, ["vdd", "tail"] * 4 + ["vdd"], "strobe_b")
-    first = [tail, pair_units("ABBA" * 8), tail]
+    first = [tail, pair_units("ABBA" * 8, "gp"), tail]
     latch = device("latch_pa", 12, 0.15, 12, ["xa", "outa"] * 6 + ["xa"], "outb")
-    second = [latch, pair_units("BAAB" * 8)] + mirror([latch], SWAP)
+    # The second row takes gn from below, so that each side's drains pass its own gate's
+    # finger ends in one row of the two.
+    second = [latch, pair_units("ABBA" * 8, "gn")] + mirror([latch], SWAP)
     regenerate = [device("sinken_a", 2, 0.15, 1, ["vss", "sink_a"], "cmp_en"),
                   device("sink_a", 2, 0.15, 1, ["sink_a", "ia"], "strobe_b"),
                   device("pass_a", 2, 0.15, 1, ["ia", "xa"], "strobe"),
@@ -198,7 +208,7 @@ def rows():
                   device("reset_oa", 1, 0.15, 1, ["vss", "outa"], "strobe_b"),
                   device("latch_na", 8, 0.15, 4, ["vss", "outa", "vss", "outa", "vss"], "outb", lvt=True),
                   device("outa_load", 1, 0.5, 1, ["vss", "vss"], "outa")]
-    strobe_n = device("strobe_n", 3, 0.15, 1, ["vss", "strobe_b"], "strobe")
+    strobe_n = [device("strobe_n", 1.5, 0.15, 1, ["vss", "strobe_b"], "strobe")]
     hold_n = [device("buf_na", 1, 0.15, 1, ["vss", "clear_b"], "outa"),
               device("sr_nclear", 1, 0.15, 1, ["vss", "sr_clear"], "clear_b"),
               device("sr_nq", 1, 0.15, 1, ["sr_clear", "dec_b"], "dec"),
@@ -208,25 +218,25 @@ def rows():
               device("sr_pclear", 1, 0.15, 1, ["vdd", "dec_b"], "clear_b"),
               device("sr_pq", 0.42, 0.15, 1, ["vdd", "dec_b"], "dec"),
               device("sr_tie_clear", 0.42, 0.15, 1, ["vdd", "sr_clear"], "clear_b")]
-    strobe_p = device("strobe_p", 1.5, 0.15, 1, ["vdd", "strobe_b"], "strobe")
-    steer = []
-    for bit, width in zip(range(5, -1, -1), [2, 1, 0.42, 0.42, 0.42, 0.42]):
-        steer += [device(f"ta{bit}", width, 0.15, 1, ["ia", f"ts{bit}"], f"ctrim{bit}"),
-                  device(f"tb{bit}", width, 0.15, 1, [f"ts{bit}", "ib"], f"ctrimb{bit}")]
-    steer += [device("tah", 0.42, 0.15, 1, ["ia", "tsh"], "short_b"),
-              device("tbh", 0.42, 0.15, 1, ["tsh", "ib"], "short")]
+    strobe_p = [device("strobe_p", 0.75, 0.15, 1, ["vdd", "strobe_b"], "strobe")]
+    steer = [device(f"ta{bit}", width, 0.15, 1, ["ia", f"ts{bit}"], f"ctrim{bit}")
+             for bit, width in zip(range(5, -1, -1), [2, 1, 0.42, 0.42, 0.42, 0.42])]
+    steer.append(device("tah", 0.42, 0.15, 1, ["ia", "tsh"], "short_b"))
     ports = {f"ctrim{bit}" for bit in range(6)} | {f"ctrimb{bit}" for bit in range(6)}
     return [("n", select, set()), ("p", first, set()), ("p", second, set()),
-            ("n", regenerate + [strobe_n] + mirror(regenerate, SWAP), set()),
+            ("n", regenerate + strobe_n + mirror(regenerate + strobe_n, SWAP), set()),
             ("n", hold_n + mirror(hold_n, SWAP), set()),
-            ("p", hold_p + [strobe_p] + mirror(hold_p, SWAP), set()),
-            ("p", steer, ports)]
+            ("p", hold_p + strobe_p + mirror(hold_p + strobe_p, SWAP), set()),
+            ("p", steer + mirror(steer, SWAP), ports)]
 
 
-# vertical third-metal nets, left to right; the outer two are the supplies
-SPINES = ["short", "ia", "dec_b", "sr_clear", "clear_b", "outa", "xa", "gp", "strobe", "ts5", "ts4",
-          "ts3", "tail", "ts2", "ts1", "ts0", "tsh", "strobe_b", "gn", "xb", "outb", "set_b", "sr_set",
-          "dec", "ib", "short_b"]
+# vertical third-metal nets: the left half from the outside in, mirrored with each net swapped,
+# and the trim nets between the halves
+# Shared nets that switch (strobe, strobe_b, tail) get a spine in each half, so that both sides
+# see the same coupling to them.
+SIDE_SPINES = ["short", "ia", "dec_b", "sr_clear", "clear_b", "outa", "xa", "gp", "strobe_b", "strobe",
+               "tail"]
+CENTRE_SPINES = ["ts5", "ts4", "ts3", "ts2", "ts1", "ts0", "tsh"]
 
 # trim array rows from the bottom: unit length, then the net of each active column
 ACTIVE = 16
@@ -236,8 +246,9 @@ ARRAY = [(2, [None] * ACTIVE), (2, ["ts5"] * ACTIVE), (2, ["ts4"] * ACTIVE), (2,
          (2, ["ts5"] * ACTIVE), (4, [None] * 8 + ["tsh"] + [None] * 7)]
 
 
-def draw_row(d, y, channel, devices, gate_ports, spine_x, supply_x):
+def draw_row(d, y, channel, devices, gate_ports, spine_x, supply_x, flip):
     """One row of devices with a track above it for each net. Returns the top and the track ends."""
+    supply = "vss" if channel == "n" else "vdd"
     gaps = [PAIR_GAP if "pair" in (a["kind"], b["kind"]) else GAP for a, b in zip(devices, devices[1:])]
     widths = []
     for entry in devices:
@@ -251,7 +262,8 @@ def draw_row(d, y, channel, devices, gate_ports, spine_x, supply_x):
         if entry["kind"] == "pair":
             placed = pair(d, x, y, entry["pattern"])
         else:
-            placed = mos(d, x, y, entry["w"], entry["l"], entry["nf"], channel, entry["lvt"])
+            placed = mos(d, x, y, entry["w"], entry["l"], entry["nf"], channel, entry["lvt"],
+                         entry.get("gate_right", False))
         for centre, net in zip(placed["strips"], entry["strips"]):
             risers.append((centre, y - 0.1, net))
         for (gx, gy), net in zip(placed["gates"], entry["gates"]):
@@ -262,36 +274,56 @@ def draw_row(d, y, channel, devices, gate_ports, spine_x, supply_x):
 
     # well and taps below the devices
     bottom = y - 1.2 if any(entry["kind"] == "pair" for entry in devices) else y - 1.0
-    supply = "vss" if channel == "n" else "vdd"
     tap_strip(d, left - 0.6, bottom, right + 0.6, "p" if channel == "n" else "n",
               supply_x[supply], supply_x[supply])
     d.stack(supply_x[supply], bottom + 0.145)
     if channel == "p":
         d.rect("nwell", left - 1.0, bottom - 0.4, right + 1.0, top + 0.4)
 
-    # tracks above, in order of first use, and ports left on the risers
-    nets = []
+    # Each net's track lies beside its mirror's, with a supply track on either side of the
+    # pair and the same length for both, so that the two sides see the same wiring.
+    used = []
     for _, _, net in risers:
-        if net not in nets and net not in gate_ports:
-            nets.append(net)
-    track_y = {net: snap(top + 0.7 + k * TRACK) for k, net in enumerate(nets)}
-    ends = {}
+        if net not in used and net not in gate_ports:
+            used.append(net)
+    slots, paired = [supply], set()
+    for net in used:
+        partner = SWAP.get(net)
+        if net in paired or partner in (None, net) or partner not in used:
+            continue
+        slots += [partner, net, supply] if flip else [net, partner, supply]
+        paired |= {net, partner}
+    slots += [net for net in used if net not in paired and net != supply]
+    track_y = {}
+    for k, net in enumerate(slots):
+        track_y.setdefault(net, snap(top + 0.7 + k * TRACK))
+
+    # ports that no other row uses stay on their risers
+    label_y = top + 0.7 + len(slots) * TRACK
+    xs = {}
     for centre, start, net in risers:
         if net in gate_ports:
-            label_y = top + 0.7 + len(nets) * TRACK
             d.rect("met1", centre - 0.13, start, centre + 0.13, label_y + 0.3)
             d.label("met1", net, centre, label_y + 0.15)
             continue
         d.rect("met1", centre - 0.13, start, centre + 0.13, track_y[net] + 0.16)
         d.via("via1", centre, track_y[net])
-        ends.setdefault(net, []).append(centre)
-    for net, xs in ends.items():
-        xs = xs + ([spine_x[net]] if net in spine_x else [])
-        d.rect("met2", min(xs) - 0.2, track_y[net] - 0.17, max(xs) + 0.2, track_y[net] + 0.17)
-        if net in spine_x:
-            d.via("via2", spine_x[net], track_y[net])
-    spans = {net: (track_y[net], min(xs), max(xs)) for net, xs in ends.items()}
-    return top + 0.7 + len(nets) * TRACK + (0.6 if gate_ports else 0), spans
+        xs.setdefault(net, []).append(centre)
+    extent = {net: (min(found + spine_x.get(net, [])), max(found + spine_x.get(net, [])))
+              for net, found in xs.items()}
+    for net in paired:
+        partner = SWAP[net]
+        extent[net] = (min(extent[net][0], extent[partner][0]), max(extent[net][1], extent[partner][1]))
+    extent[supply] = (min([low for low, _ in extent.values()] + spine_x[supply]),
+                      max([high for _, high in extent.values()] + spine_x[supply]))
+    for k, net in enumerate(slots):
+        level = snap(top + 0.7 + k * TRACK)
+        low, high = extent[net]
+        d.rect("met2", low - 0.2, level - 0.17, high + 0.2, level + 0.17)
+        for x in spine_x.get(net, []):
+            d.via("via2", x, level)
+    spans = {net: (track_y[net], low, high) for net, (low, high) in extent.items()}
+    return label_y + (0.6 if gate_ports else 0), spans
 
 
 def draw_array(d, y, spine_x):
@@ -355,11 +387,10 @@ def draw_array(d, y, spine_x):
             d.via("via1", centre, track_y[net])
             ends.setdefault(net, []).append(centre)
         for net, xs in ends.items():
-            if net in spine_x:
-                xs = xs + [spine_x[net]]
+            xs = xs + spine_x.get(net, [])
             d.rect("met2", min(xs) - 0.2, track_y[net] - 0.17, max(xs) + 0.2, track_y[net] + 0.17)
-            if net in spine_x:
-                d.via("via2", spine_x[net], track_y[net])
+            for x in spine_x.get(net, []):
+                d.via("via2", x, track_y[net])
                 spans.setdefault(net, []).append((track_y[net], min(xs), max(xs)))
         d.via("via1", pbias_x, track_y["pbias"])
         y = top + 0.6 + len(used) * TRACK + 1.0
@@ -383,10 +414,17 @@ def main(path):
     d = Drawing(top)
 
     # spines over the middle, supplies outside them at the trim array's edges
-    spine_x = {net: snap((k - (len(SPINES) - 1) / 2) * SPINE) for k, net in enumerate(SPINES)}
+    # spines mirror about the centre line, with the trim nets between the halves
+    spine_x = {}
+    for k, net in enumerate(CENTRE_SPINES):
+        spine_x[net] = [snap((k - (len(CENTRE_SPINES) - 1) / 2) * SPINE)]
+    for k, net in enumerate(reversed(SIDE_SPINES)):
+        x = snap(((len(CENTRE_SPINES) + 1) / 2 + k) * SPINE)
+        spine_x.setdefault(net, []).append(-x)
+        spine_x.setdefault(SWAP.get(net, net), []).append(x)
     edge = snap((ACTIVE + 2) * UNIT_PITCH / 2 + 0.5)
     supply_x = dict(vss=-edge, vdd=edge)
-    spine_x.update(supply_x)
+    spine_x.update(vss=[-edge], vdd=[edge])
 
     # check that every net used in more than one row has a spine
     seen = {}
@@ -400,8 +438,8 @@ def main(path):
 
     # device rows, then the trim array on top
     y, reach = 1.5, {}
-    for channel, devices, gate_ports in rows():
-        y, spans = draw_row(d, y, channel, devices, gate_ports, spine_x, supply_x)
+    for index, (channel, devices, gate_ports) in enumerate(rows()):
+        y, spans = draw_row(d, y, channel, devices, gate_ports, spine_x, supply_x, index % 2 == 1)
         for net, span in spans.items():
             reach.setdefault(net, []).append(span)
         y += 1.6
@@ -412,18 +450,19 @@ def main(path):
         raise SystemExit(f"trim array supply at {tap_x}, spine at {supply_x['vdd']}")
 
     # spines from their lowest track to their highest, supplies over the whole height
-    for net, x in spine_x.items():
+    for net, places in spine_x.items():
         levels = [level for level, _, _ in reach.get(net, [])]
         if net in supply_x:
             levels += [0.0, y]
         if len(levels) < 2:
             raise SystemExit(f"spine {net} joins fewer than two tracks")
-        d.rect("met3", x - 0.2, min(levels) - 0.2, x + 0.2, max(levels) + 0.2)
+        for x in places:
+            d.rect("met3", x - 0.2, min(levels) - 0.2, x + 0.2, max(levels) + 0.2)
 
     # label every port and the integrating nodes
     for net in ("strobe", "short", "short_b", "vdd", "vss", "xa", "xb"):
         levels = [level for level, _, _ in reach[net]]
-        d.label("met3", net, spine_x[net], min(levels))
+        d.label("met3", net, spine_x[net][0], min(levels))
     for net in ("inp", "inn", "cmp_en", "dec"):
         level, left, _ = reach[net][0]
         d.label("met2", net, left + 0.2, level)
