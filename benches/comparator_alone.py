@@ -9,6 +9,8 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+
 PERIOD = 4e-9
 STROBE_RISE = 2.3e-9
 READ_AT = 3.9e-9
@@ -16,7 +18,10 @@ SEARCH_STOP = 4.2e-9
 BITS = 6
 VOTES = 3
 
-# fine ramp at the hold nodes, one level a clock, changed 0.5 ns into each clock
+# follower outputs' common mode with the inputs at 1.0 V
+COMMON = 0.45
+
+# fine ramp at the gates, one level a clock, changed 0.5 ns into each clock
 RAMP_FROM = -2.0e-3
 RAMP_STEP = 0.2e-3
 RAMP_LEVELS = 21
@@ -30,6 +35,7 @@ NOISE_AMPS = 1.44e-6
 DECK = """Nephold comparator alone
 .include {header}
 .include {netlist}
+.include {root}/circuits/nephold_bias.spice
 .options reltol=1e-4 vntol=1e-7 abstol=1e-12 chgtol=1e-14 method=gear
 
 * supply and bias, the trim units' reference from the lane's bias block
@@ -38,13 +44,13 @@ vground vss 0 0
 ibias vdd ibias 50u
 xbias ibias nbias pbias vdd vss nephold_bias
 
-* hold nodes at 1.0 V through the lane's followers and loads
-vcommon common 0 1.0
+* inputs at the follower outputs' common mode, through about a follower's 1/gm, and their loads
+vcommon common 0 {common}
 vramp ramp 0 pwl({ramp})
-bholdp holdp 0 v=v(common) + v(ramp)/2
-bholdn holdn 0 v=v(common) - v(ramp)/2
-xfollowerp holdp outp nbias vdd vss nephold_follower
-xfollowern holdn outn nbias vdd vss nephold_follower
+bsourcep sourcep 0 v=v(common) + v(ramp)/2
+bsourcen sourcen 0 v=v(common) - v(ramp)/2
+rsourcep sourcep outp 80
+rsourcen sourcen outn 80
 xloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
@@ -202,7 +208,8 @@ def found_code(text):
 
 def run(env):
     """Write the deck, run it and return its log."""
-    deck = DECK.format(header=env["header"], netlist=env["netlist"], vdd=env["vdd"],
+    deck = DECK.format(header=env["header"], netlist=env["netlist"], root=ROOT, vdd=env["vdd"],
+                       common=COMMON,
                        ramp="0 0 1 0", strobe_rise=f"{STROBE_RISE:.3e}", period=f"{PERIOD:.3e}",
                        drivers=drivers(), search=search_script(env["vdd"], noise_draws(env["seed"], BITS + VOTES - 1)))
     path = os.path.join(env["folder"], "comparator_alone.sp")

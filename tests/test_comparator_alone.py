@@ -12,20 +12,20 @@ import measure  # noqa: E402
 VDD = 1.8
 
 
-def ramp_record(threshold, gain=0.93, follower_offset=0.0):
+def ramp_record(threshold, gain=0.93, gate_offset=0.0):
     """Gates and decisions on the fine ramp for a comparator that decides 1 above a threshold."""
     levels = comparator_alone.ramp_levels()
     time = np.arange(0, len(levels) * comparator_alone.PERIOD, 0.05e-9)
     clock = np.minimum((time // comparator_alone.PERIOD).astype(int), len(levels) - 1)
-    gates = gain * levels[clock] + follower_offset
-    decided = gain * levels + follower_offset > threshold
+    gates = gain * levels[clock] + gate_offset
+    decided = gain * levels + gate_offset > threshold
     wave = {"outp": 0.48 + gates / 2, "outn": 0.48 - gates / 2,
             "dec": np.where(decided[clock], VDD, 0.0), "strobe": np.zeros_like(time)}
     return time, wave
 
 
-def expected(threshold, gain=0.93, follower_offset=0.0):
-    gates = gain * comparator_alone.ramp_levels() + follower_offset
+def expected(threshold, gain=0.93, gate_offset=0.0):
+    gates = gain * comparator_alone.ramp_levels() + gate_offset
     first = int(np.argmax(gates > threshold))
     return -(gates[first - 1] + gates[first]) / 2
 
@@ -38,14 +38,14 @@ def test_residual_offset_reads_a_known_threshold():
     assert -0.55e-3 - 0.1e-3 < offset < -0.55e-3 + 0.1e-3
 
 
-def test_residual_offset_keeps_the_sign_and_the_follower_offset():
-    print("threshold at -0.8 mV, then with 0.3 mV of follower offset at the gates")
+def test_residual_offset_keeps_the_sign_and_the_gate_offset():
+    print("threshold at -0.8 mV, then with 0.3 mV between the sources at the gates")
     time, wave = ramp_record(-0.8e-3)
     assert comparator_alone.residual_offset(time, wave, VDD) == pytest.approx(expected(-0.8e-3), abs=1e-9)
     assert comparator_alone.residual_offset(time, wave, VDD) > 0
-    time, wave = ramp_record(-0.8e-3, follower_offset=0.3e-3)
+    time, wave = ramp_record(-0.8e-3, gate_offset=0.3e-3)
     offset = comparator_alone.residual_offset(time, wave, VDD)
-    assert offset == pytest.approx(expected(-0.8e-3, follower_offset=0.3e-3), abs=1e-9)
+    assert offset == pytest.approx(expected(-0.8e-3, gate_offset=0.3e-3), abs=1e-9)
     assert 0.7e-3 < offset < 0.9e-3
 
 
