@@ -22,9 +22,9 @@ VOTES = 3
 COMMON = 0.45
 
 # fine ramp at the gates, one level a clock, changed 0.5 ns into each clock
-RAMP_FROM = -2.0e-3
-RAMP_STEP = 0.2e-3
-RAMP_LEVELS = 21
+RAMP_FROM = -3.5e-3
+RAMP_STEP = 0.25e-3
+RAMP_LEVELS = 29
 RAMP_CHANGE = 0.5e-9
 RAMP_EDGE = 50e-12
 
@@ -143,12 +143,9 @@ def decide(vdd):
             "end"]
 
 
-def search_script(vdd, noise):
-    """Control lines for the search with the inputs shorted, then the fine ramp."""
-    lines = [f"alter venable dc = {vdd}", f"alter vshorted dc = {vdd}", f"alter vcode5 dc = {vdd}",
-             "save v(dec)"]
-
-    # search with the inputs shorted, bit 0 by the majority of three
+def search_lines(vdd, name, noise):
+    """Control lines for one search from the reset code, bit 0 by the majority of three."""
+    lines = [f"alter vcode{bit} dc = {vdd if bit == BITS - 1 else 0}" for bit in range(BITS)]
     draw = iter(noise)
     for bit in range(BITS - 1, -1, -1):
         votes = VOTES if bit == 0 else 1
@@ -157,12 +154,22 @@ def search_script(vdd, noise):
             lines.append(f"alter vnoise dc = {next(draw):.6e}")
             lines += decide(vdd)
             lines += ["let count = $ones + $one", "set ones = $&count"]
-        lines += [f"echo \"search bit {bit} ones $ones of {votes}\"",
+        lines += [f"echo \"{name} bit {bit} ones $ones of {votes}\"",
                   f"if $ones > {votes // 2}",
                   f"  alter vcode{bit} dc = 0",
                   "end"]
         if bit > 0:
             lines.append(f"alter vcode{bit - 1} dc = {vdd}")
+    return lines
+
+
+def search_script(vdd, noise):
+    """Control lines for the searches with the inputs shorted, then the fine ramp.
+
+    A quiet search is printed for comparison, and the noisy one sets the code that is read."""
+    lines = [f"alter venable dc = {vdd}", f"alter vshorted dc = {vdd}", "save v(dec)"]
+    lines += search_lines(vdd, "quiet", [0.0] * len(noise))
+    lines += search_lines(vdd, "search", noise)
 
     # fine ramp with the code held, the inputs apart and no noise
     stop = RAMP_LEVELS * PERIOD
@@ -193,11 +200,11 @@ def residual_offset(time, wave, vdd):
     return -float(gates[first - 1] + gates[first]) / 2
 
 
-def found_code(text):
-    """Trim code that the search kept, from the decisions it echoed."""
+def found_code(text, name="search"):
+    """Trim code that a search kept, from the decisions it echoed."""
     code = 0
     for bit in range(BITS - 1, -1, -1):
-        found = re.findall(rf"^search bit {bit} ones (\S+) of (\d+)$", text, re.MULTILINE)
+        found = re.findall(rf"^{name} bit {bit} ones (\S+) of (\d+)$", text, re.MULTILINE)
         if len(found) != 1:
             raise measure.MeasureError(f"the log gives bit {bit}'s decision {len(found)} times")
         ones, votes = round(float(found[0][0])), int(found[0][1])
@@ -231,12 +238,14 @@ def main():
     env = environment()
     text = run(env)
     code = found_code(text)
-    log(f"trim code {code}")
+    quiet = found_code(text, "quiet")
+    log(f"trim code {code}, {quiet} without decision noise")
     time, wave = measure.load_wrdata(os.path.join(env["folder"], "comparator_ramp.txt"),
                                      ["dec", "outp", "outn", "strobe"])
     offset = residual_offset(time, wave, env["vdd"])
     common = float(np.mean(wave["outp"] + wave["outn"]) / 2)
     print(f"cmp_code = {code}")
+    print(f"cmp_code_quiet = {quiet}")
     print(f"gate_common_v = {common:.4f}")
     print(f"offset_after_signed_mv = {offset * 1e3:.3f}")
     print(f"offset_after_mv = {abs(offset) * 1e3:.3f}")

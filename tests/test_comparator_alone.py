@@ -87,3 +87,13 @@ def test_found_code_fails_on_a_missing_decision():
              "search bit 1 ones 0 of 1", "search bit 0 ones 2 of 3"]
     with pytest.raises(measure.MeasureError):
         comparator_alone.found_code("\n".join(lines))
+
+
+def test_found_code_reads_each_search_by_its_name():
+    print("a quiet search and a noisy one in the same log")
+    quiet = [f"quiet bit {bit} ones 0 of {3 if bit == 0 else 1}" for bit in range(5, -1, -1)]
+    noisy = [f"search bit {bit} ones 1 of {3 if bit == 0 else 1}" for bit in range(5, -1, -1)]
+    noisy[-1] = "search bit 0 ones 3 of 3"
+    text = "\n".join(quiet + noisy)
+    assert comparator_alone.found_code(text, "quiet") == 63
+    assert comparator_alone.found_code(text) == 0
