@@ -7,9 +7,9 @@ vinput input 0 0
 bholdp holdp 0 v={vcm} + (v(input) + v(stair))/2
 bholdn holdn 0 v={vcm} - (v(input) + v(stair))/2
 
-* stairs about the input for the noise run, five levels of 50 clocks
+* stairs about the input for the noise run, five levels of 24 clocks
 vstairs stairs 0 0
-bstair stair 0 v=v(stairs)*{spacing}*(min(floor(time*{1/(50*period)}), 4) - 2)
+bstair stair 0 v=v(stairs)*{spacing}*(min(floor(time*{1/(24*period)}), 4) - 2)
 btemperature kelvin 0 v={temper + 273.15}
 xbias ibias nbias pbias vdd vss nephold_bias
 xfollowerp holdp outp nbias vdd vss nephold_follower
@@ -55,8 +55,10 @@ binject xcomparator.xb xcomparator.xa i=v(inject)*1e-6*v(strobe)/{vdd}
 * channel noise of the devices that decide, a fresh gaussian value every 10 ps
 * Each device's drain noise current has a density of 4kT gamma gm(t), with gm(t) taken over
 * one period of a noiseless run and repeated, and gamma 1.25, the kit's ratio for the input
-* pair at 1 to 10 GHz. The values change 3 ps off the 10 ps grid, because a change that falls
-* on a strobe edge leaves two breakpoints 1e-24 s apart and stops the transient.
+* pair at 1 to 10 GHz. The values change 3 ps off the 10 ps grid of the envelopes, because a
+* change that falls on a strobe edge or an envelope point leaves two breakpoints 1e-24 s apart
+* and stops the transient. Keep the 10 ps grid, because the latch regenerates in a few
+* picoseconds: a 20 ps grid read 308 uV at tt against 393 uV.
 venv_inp envelope_inp 0 pwl(0 0 4n 0) r=0
 venv_inn envelope_inn 0 pwl(0 0 4n 0) r=0
 venv_pa envelope_pa 0 pwl(0 0 4n 0) r=0
@@ -132,6 +134,9 @@ foreach case 1 2 3 4
 end
 alter vinject dc = 0
 
+* print the CPU time of each part
+rusage cputime
+
 * trim figures, referred to the lane input at the hold nodes
 let step = ($threshold_1 - $threshold_3)/63*1e3
 let range = ($threshold_1 - $threshold_2)*1e3
@@ -176,6 +181,8 @@ echo "cmp_gm_input_ms = $&gm_input_ms"
 echo "cmp_gm_latch_ms = $&gm_latch_ms"
 
 * noise envelopes over the second period, sigma = sqrt(4kT gamma gm / (2 x 10 ps))
+* The envelopes are zero outside 2.2 to 3.4 ns of each period, where the strobe is low or the
+* decision is made, so that they set no breakpoints there.
 let gm_inp = @m.xcomparator.xminp.msky130_fd_pr__pfet_01v8[gm]
 let gm_inn = @m.xcomparator.xminn.msky130_fd_pr__pfet_01v8[gm]
 let gm_pa = @m.xcomparator.xmlatch_pa.msky130_fd_pr__pfet_01v8[gm]
@@ -186,23 +193,25 @@ linearize gm_inp gm_inn gm_pa gm_pb gm_na gm_nb
 let density = 4*1.380649e-23*$kelvin*1.25/(2*10e-12)
 foreach device inp inn pa pb na nb
   let gm = gm_$device
-  set points = ""
+  set points = "0 0"
   let index = 0
-  while index < 400
-    let at = index*10e-12
-    let sigma = sqrt(density*abs(gm[4000 + 10*index]))
+  while index < 121
+    let at = 2.2e-9 + index*10e-12
+    let sigma = sqrt(density*abs(gm[6200 + 10*index]))
     set points = "$points $&at $&sigma"
     let index = index + 1
   end
-  set points = "$points 4e-9 0"
+  set points = "$points 3.41e-9 0 4e-9 0"
   alter venv_$device pwl = [ $points ]
 end
 
+rusage cputime
 * decisions on five stairs about the threshold, noise on
 alter vinput dc = $threshold_2
 alter vstairs dc = 1
 save v(dec) v(stair)
-tran 10p 1000n 0 10p
+tran 10p 480n 0 10p
+rusage cputime
 wrdata comparator_noise.txt v(dec) v(stair)
 echo "follower_gain $gain" > comparator_scale.txt
 echo "mv_per_ua $per_ua" >> comparator_scale.txt

@@ -11,7 +11,7 @@ import measure  # noqa: E402
 
 PERIOD = 4e-9
 READ_AT = 3.9e-9
-STAIR_CLOCKS = 50
+STAIR_CLOCKS = 24
 SETTLE_CLOCKS = 2
 
 
@@ -47,20 +47,38 @@ def probit_fit(levels, ones, counts):
         raise measure.MeasureError(f"the decisions fall as the input rises: {list(fractions)}")
     spacing = float(np.min(np.diff(levels)))
 
+    # Fit in units of the stair spacing, so that one tolerance serves the centre and the width.
+    # In volts, a tolerance of 1e-9 on log(sigma) left one record in about 200 unconverged.
+    steps = np.asarray(levels) / spacing
+
     def cost(parameters):
         centre, log_sigma = parameters
         sigma = math.exp(log_sigma)
-        probability = special.ndtr((levels - centre) / sigma)
+        probability = special.ndtr((steps - centre) / sigma)
         probability = np.clip(probability, 1e-12, 1 - 1e-12)
         return -np.sum(ones * np.log(probability) + (counts - ones) * np.log(1 - probability))
 
-    start = [float(np.interp(0.5, fractions + np.arange(len(fractions)) * 1e-9, levels)),
-             math.log(spacing)]
+    start = [float(np.interp(0.5, fractions + np.arange(len(fractions)) * 1e-9, steps)), 0.0]
     result = optimize.minimize(cost, start, method="Nelder-Mead",
-                               options={"xatol": 1e-9, "fatol": 1e-9, "maxiter": 4000})
+                               options={"xatol": 1e-7, "fatol": 1e-9, "maxiter": 4000})
     if not result.success:
         raise measure.MeasureError(f"the decision curve fit failed: {result.message}")
-    return float(result.x[0]), math.exp(result.x[1])
+    return float(result.x[0]) * spacing, math.exp(result.x[1]) * spacing
+
+
+def sigma_error(levels, counts, centre, sigma):
+    """Standard error of the fitted sigma, from the expected information of the probit model."""
+    z = (np.asarray(levels) - centre) / sigma
+    probability = np.clip(special.ndtr(z), 1e-12, 1 - 1e-12)
+    density = np.exp(-z * z / 2) / math.sqrt(2 * math.pi)
+    slopes = np.stack([-density / sigma, -density * z / sigma])
+    weights = np.asarray(counts) / (probability * (1 - probability))
+    information = (slopes * weights) @ slopes.T
+    try:
+        covariance = np.linalg.inv(information)
+    except np.linalg.LinAlgError as error:
+        raise measure.MeasureError(f"the decision curve fixes no sigma: {error}") from error
+    return math.sqrt(covariance[1, 1])
 
 
 def read_scale(path):
@@ -88,8 +106,9 @@ def main():
     levels, ones, counts = stair_counts(time, wave)
     for level, one, count in zip(levels, ones, counts):
         print(f"comparator_post: stair {level * 1e6:+.0f} uV, {one} ones of {count}")
-    _, sigma = probit_fit(levels, ones, counts)
+    centre, sigma = probit_fit(levels, ones, counts)
     print(f"cmp_noise_uv = {sigma * 1e6:.1f}")
+    print(f"cmp_noise_error_uv = {sigma_error(levels, counts, centre, sigma) * 1e6:.1f}")
     print(f"cmp_noise_at_inputs_uv = {sigma * gain * 1e6:.1f}")
     print(f"cmp_noise_ua = {sigma * 1e3 / mv_per_ua:.4f}")
 

@@ -62,3 +62,24 @@ def test_read_scale_fails_on_missing_and_garbled_files(tmp_path):
         comparator_post.read_scale(str(path))
     path.write_text("follower_gain 0.93\nmv_per_ua 0.33\n")
     assert comparator_post.read_scale(str(path)) == (0.93, 0.33)
+
+
+def test_sigma_error_matches_the_spread_of_repeated_fits():
+    print("200 binomial draws of 48 decisions on five stairs, sigma 390 uV")
+    levels = np.array([-0.8e-3, -0.4e-3, 0.0, 0.4e-3, 0.8e-3])
+    counts = np.full(5, 48)
+    truth = special.ndtr((levels - 30e-6) / 390e-6)
+    generator = np.random.default_rng(7)
+    fitted = [comparator_post.probit_fit(levels, generator.binomial(counts, truth), counts)[1]
+              for _ in range(200)]
+    error = comparator_post.sigma_error(levels, counts, 30e-6, 390e-6)
+    assert np.std(fitted) == pytest.approx(error, rel=0.25)
+    assert 0.05 < error / 390e-6 < 0.2
+
+
+def test_sigma_error_halves_with_four_times_the_decisions():
+    print("the same curve from 48 and 192 decisions a stair")
+    levels = np.array([-0.8e-3, -0.4e-3, 0.0, 0.4e-3, 0.8e-3])
+    few = comparator_post.sigma_error(levels, np.full(5, 48), 0.0, 390e-6)
+    many = comparator_post.sigma_error(levels, np.full(5, 192), 0.0, 390e-6)
+    assert few / many == pytest.approx(2.0, rel=1e-6)
