@@ -20,6 +20,7 @@ CUT = dict(
 )
 
 SD = 0.33          # source and drain strip between gates
+TAIL_BUS = -0.96   # the pair's source bus, below its lower gate bar
 TRACK = 0.5        # track pitch above a row
 GAP = 0.9          # space between devices in a row
 PAIR_GAP = 1.4     # room for the pair's second gate riser
@@ -141,6 +142,11 @@ def pair(d, x, y, pattern):
     strips = [snap(x + SD / 2 + i * (l + SD)) for i in range(nf + 1)]
     for centre in strips:
         contact_column(d, centre, y + 0.06, y + finger - 0.06)
+
+    # join the sources on a bus below, so that no source riser runs beside a drain riser
+    for centre in strips[::2]:
+        d.rect("met1", centre - 0.13, y + TAIL_BUS - 0.17, centre + 0.13, y + finger + 0.06)
+    d.rect("met1", strips[0] - 0.13, y + TAIL_BUS - 0.17, strips[-1] + 0.13, y + TAIL_BUS + 0.17)
     return dict(strips=strips, top=y + finger + 0.7,
                 gates=[(x - 0.385, y - 0.675), (x + width + 0.385, y + finger + 0.385)],
                 right=x + width)
@@ -257,7 +263,7 @@ def draw_row(d, y, channel, devices, gate_ports, spine_x, supply_x, flip):
         else:
             widths.append(entry["nf"] * entry["l"] + (entry["nf"] + 1) * SD)
     x = snap(-(sum(widths) + sum(gaps)) / 2)
-    risers, top = [], y
+    risers, top, bus = [], y, None
     for index, entry in enumerate(devices):
         if entry["kind"] == "pair":
             placed = pair(d, x, y, entry["pattern"])
@@ -265,7 +271,13 @@ def draw_row(d, y, channel, devices, gate_ports, spine_x, supply_x, flip):
             placed = mos(d, x, y, entry["w"], entry["l"], entry["nf"], channel, entry["lvt"],
                          entry.get("gate_right", False))
         for centre, net in zip(placed["strips"], entry["strips"]):
+            if entry["kind"] == "pair" and net == "tail":
+                continue
             risers.append((centre, y - 0.1, net))
+        if entry["kind"] == "pair":
+            for spine in spine_x["tail"]:
+                d.stack(spine, y + TAIL_BUS)
+            bus = y + TAIL_BUS
         for (gx, gy), net in zip(placed["gates"], entry["gates"]):
             risers.append((gx, gy, net))
         top = max(top, placed["top"])
@@ -273,7 +285,7 @@ def draw_row(d, y, channel, devices, gate_ports, spine_x, supply_x, flip):
     left, right = -(sum(widths) + sum(gaps)) / 2, x
 
     # well and taps below the devices
-    bottom = y - 1.2 if any(entry["kind"] == "pair" for entry in devices) else y - 1.0
+    bottom = y - 1.75 if any(entry["kind"] == "pair" for entry in devices) else y - 1.0
     tap_strip(d, left - 0.6, bottom, right + 0.6, "p" if channel == "n" else "n",
               supply_x[supply], supply_x[supply])
     d.stack(supply_x[supply], bottom + 0.145)
@@ -322,7 +334,9 @@ def draw_row(d, y, channel, devices, gate_ports, spine_x, supply_x, flip):
         d.rect("met2", low - 0.2, level - 0.17, high + 0.2, level + 0.17)
         for x in spine_x.get(net, []):
             d.via("via2", x, level)
-    spans = {net: (track_y[net], low, high) for net, (low, high) in extent.items()}
+    spans = {net: [(track_y[net], low, high)] for net, (low, high) in extent.items()}
+    if bus is not None:
+        spans.setdefault("tail", []).append((bus, min(spine_x["tail"]), max(spine_x["tail"])))
     return label_y + (0.6 if gate_ports else 0), spans
 
 
@@ -440,8 +454,8 @@ def main(path):
     y, reach = 1.5, {}
     for index, (channel, devices, gate_ports) in enumerate(rows()):
         y, spans = draw_row(d, y, channel, devices, gate_ports, spine_x, supply_x, index % 2 == 1)
-        for net, span in spans.items():
-            reach.setdefault(net, []).append(span)
+        for net, found in spans.items():
+            reach.setdefault(net, []).extend(found)
         y += 1.6
     y, spans, tap_x = draw_array(d, y, spine_x)
     for net, found in spans.items():
