@@ -20,7 +20,8 @@ build/wells/nephold_diode_pw2dn.spice: scripts/well_cards.py
 	$(PYTHON) scripts/well_cards.py build/wells
 
 # drawn cells
-layout: build/gds/nephold_core.gds build/gds/nephold_output.gds build/gds/nephold_clocks.gds
+layout: build/gds/nephold_core.gds build/gds/nephold_output.gds build/gds/nephold_clocks.gds \
+	build/gds/nephold_comparator.gds
 
 build/gds/nephold_core.gds: layout/nephold_core.py
 	$(PYTHON) layout/nephold_core.py build/gds/nephold_core.gds
@@ -37,6 +38,9 @@ extracted: build/extracted/nephold_output_reduced.spice
 build/extracted/nephold_output_reduced.spice: build/gds/nephold_output.gds scripts/reduce_extraction.py
 	signoff extract signoff/nephold_output.toml nephold_output
 	$(PYTHON) scripts/reduce_extraction.py build/extracted/nephold_output.spice $@
+
+build/gds/nephold_comparator.gds: layout/nephold_comparator.py
+	$(PYTHON) layout/nephold_comparator.py build/gds/nephold_comparator.gds
 
 # picture of the drawn core, committed
 layout-picture: build/gds/nephold_core.gds
