@@ -33,9 +33,10 @@ ISLAND_GAP = 0.4
 NBIAS_X = 21.0        # centres of the lines on the third metal down each side
 VSS_X = 22.6
 VDD_X = 27.6
-PBIAS_X = 31.4
+PBIAS_X = 28.6        # inside the DAC's source lines, clear of outn
 OUT_X = 32.6
 EDGE = 33.6           # half width of the cell
+TRUNK_WIDTH = 0.6
 
 # Each supply line carries about 1.6 mA, the sinks and reference or the followers and DAC.
 SUPPLY_WIDTH = dict(vss=1.2, vdd=1.0)
@@ -108,21 +109,24 @@ class Drawing:
         self.rect(layer, x - width / 2, y0, x + width / 2, y1)
 
 
-def strip_contacts(d, x, y0, y1):
-    # licon, li, mcon and first metal down a diffusion strip
+def strip_contacts(d, x, y0, y1, span=None):
+    """licon and li down a diffusion strip, with mcon and first metal over all of it or over span."""
     count = max(1, int((y1 - y0 - 0.33) / 0.34 + 1e-6) + 1)
     start = snap((y0 + y1 - (count * 0.34 - 0.17)) / 2)
     for i in range(count):
         d.rect("licon", x - 0.085, start + i * 0.34, x + 0.085, start + i * 0.34 + 0.17)
     li_bottom, li_top = start - 0.08, start + count * 0.34 - 0.17 + 0.08
     d.rect("li", x - 0.085, li_bottom, x + 0.085, li_top)
+    if span is not None:
+        li_bottom, li_top = max(li_bottom, span[0]), min(li_top, span[1])
     d.cuts("mcon", x - 0.085, li_bottom, x + 0.085, li_top, 0.17, 0.19)
     d.rect("met1", x - 0.13, li_bottom - 0.03, x + 0.13, li_top + 0.03)
 
 
-def fingers(d, x, y, height, length, count, channel, sd=SD, middle=None, implant=True, held=()):
+def fingers(d, x, y, height, length, count, channel, sd=SD, middle=None, implant=True, held=(), spans=None):
     """Diffusion of count gates from (x, y), gates reaching down to a bar below.
 
+    spans, if given, maps a strip's index to the heights that its first metal covers.
     Returns the strip centres, the gate edges and the right edge."""
     widths = [sd] * (count + 1)
     if middle is not None:
@@ -140,8 +144,8 @@ def fingers(d, x, y, height, length, count, channel, sd=SD, middle=None, implant
         d.rect("nsdm" if channel == "n" else "psdm", x - 0.125, y - 0.125, left + 0.125, y + height + 0.125)
     for index, (gate_left, gate_right) in enumerate(edges):
         d.rect("poly", gate_left, y - (0.13 if index in held else 0.48), gate_right, y + height + 0.13)
-    for centre in strips:
-        strip_contacts(d, centre, y + 0.06, y + height - 0.06)
+    for index, centre in enumerate(strips):
+        strip_contacts(d, centre, y + 0.06, y + height - 0.06, spans(index) if spans else None)
     return dict(strips=strips, gates=edges, right=left, top=y + height)
 
 
@@ -218,13 +222,17 @@ def follower(d, bottom):
     width = FOLLOWER["nf"] * FOLLOWER["l"] + (FOLLOWER["nf"] + 1) * SD
     left = right - width
     y = bottom + 1.1 + 0.59 + 0.9
-    device = fingers(d, left, y, FOLLOWER["finger"], FOLLOWER["l"], FOLLOWER["nf"], "n")
+
+    # Put first metal on each strip only under its own track, sources low and drains high. Full-length
+    # strips side by side at the finger pitch put about 48 fF between each output and vdd.
+    out_track, vdd_track = (y + 0.5, y + 1.7), (y + 7.8, y + 9.0)
+    device = fingers(d, left, y, FOLLOWER["finger"], FOLLOWER["l"], FOLLOWER["nf"], "n",
+                     spans=lambda index: vdd_track if index % 2 else out_track)
     d.rect("lvtn", left - 0.18, y - 0.18, device["right"] + 0.18, device["top"] + 0.18)
     bar = gate_bar(d, device["gates"][0][0], device["gates"][-1][1], y)
     d.rect("met1", left - 0.45, bar - 0.16, device["gates"][0][0] + 0.1, bar + 0.16)
 
     # source strips to the output track, drains to the supply track
-    out_track, vdd_track = (y + 0.5, y + 4.0), (y + 5.5, y + 9.0)
     for index, centre in enumerate(device["strips"]):
         low, high = out_track if index % 2 == 0 else vdd_track
         d.vias("via1", centre, low + 0.2, high - 0.2)
@@ -238,12 +246,10 @@ def follower(d, bottom):
         d.vias("via1", x, out_track[0] + 0.2, out_track[1] - 0.2)
     for x in (hole[0] - 0.495, hole[2] + 0.495):
         d.vias("via1", x, vdd_track[0] + 0.2, vdd_track[1] - 0.2)
-    d.rect("met2", -OUT_X - 0.5, out_track[0], ring[2] + 0.29, out_track[1])
+    d.rect("met2", -OUT_X - TRUNK_WIDTH / 2, out_track[0], ring[2] + 0.29, out_track[1])
     d.rect("met2", -VDD_X - 0.4, vdd_track[0], 0, vdd_track[1])
-    for y_via in (out_track[0] + 0.6, (out_track[0] + out_track[1]) / 2, out_track[1] - 0.6):
-        d.via("via2", -OUT_X, y_via)
-    for y_via in (vdd_track[0] + 0.6, (vdd_track[0] + vdd_track[1]) / 2, vdd_track[1] - 0.6):
-        d.via("via2", -VDD_X, y_via)
+    d.vias("via2", -OUT_X, out_track[0] + 0.2, out_track[1] - 0.2)
+    d.vias("via2", -VDD_X, vdd_track[0] + 0.2, vdd_track[1] - 0.2)
 
     # take the gate out to the left edge on the second metal
     d.via("via1", left - 0.3, bar)
@@ -283,24 +289,32 @@ def sink_rows(d, bottom):
     half_width = 2 * SINK["pairs"] * SINK["l"] + (2 * SINK["pairs"] + 1) * SD + SINK["l"] + SD
     centre_width = 2 * DIODE["l"] + 3 * SD
     inner = centre_width / 2 + 0.5
-    # vss runs between the two outputs to keep them apart
-    tracks = dict(outp=(0.3, 1.5), vss=(1.9, 3.1), outn=(3.5, 4.7), ibias=(5.0, 6.5))
+    # Run the outputs side by side at the foot of each row and vss above them. A vss track between
+    # them added more to each output than it took from their coupling.
     bars = []
     for row in range(4):
         y = bottom + row * pitch
         tap_strip(d, -26.0, y - 1.2, 26.0, "p")
         first, second = ("outp", "outn") if row in (0, 3) else ("outn", "outp")
+        tracks = {first: (0.3, 0.9), second: (1.5, 2.1), "vss": (3.2, 4.2), "ibias": (5.0, 6.5)}
         d.rect("nsdm", -inner - half_width - 0.125, y - 0.125, inner + half_width + 0.125, y + SINK["finger"] + 0.125)
 
         # the two halves, a dummy gate at each outer end
         for side in (-1, 1):
             start = -inner - half_width if side < 0 else inner
-            device = fingers(d, start, y, SINK["finger"], SINK["l"], 2 * SINK["pairs"] + 1, "n", implant=False)
-            strips, gates = device["strips"], device["gates"]
-            nets = ["vss"] * len(strips)
-            drains = range(2, len(strips), 2) if side < 0 else range(1, len(strips) - 1, 2)
+            count = 2 * SINK["pairs"] + 2
+            nets = ["vss"] * count
+            drains = range(2, count, 2) if side < 0 else range(1, count - 1, 2)
             for index, net in zip(drains, [second, first] * (SINK["pairs"] // 2)):
                 nets[index] = net
+
+            # first metal under each strip's own track, and down to the dummy's tie on the outer strip
+            outer_index = 0 if side < 0 else count - 1
+            spans = [(y + tracks[net][0], y + tracks[net][1]) for net in nets]
+            spans[outer_index] = (y, y + tracks["vss"][1])
+            device = fingers(d, start, y, SINK["finger"], SINK["l"], 2 * SINK["pairs"] + 1, "n", implant=False,
+                             spans=spans.__getitem__)
+            strips, gates = device["strips"], device["gates"]
             for centre, net in zip(strips, nets):
                 low, high = tracks[net]
                 d.vias("via1", centre, y + low + 0.15, y + high - 0.15)
@@ -331,8 +345,8 @@ def sink_rows(d, bottom):
 
         # row tracks to the trunks
         d.rect("met2", -VSS_X - 0.6, y + tracks["vss"][0], VSS_X + 0.6, y + tracks["vss"][1])
-        d.rect("met2", -OUT_X - 0.5, y + tracks["outp"][0], inner + half_width, y + tracks["outp"][1])
-        d.rect("met2", -inner - half_width, y + tracks["outn"][0], OUT_X + 0.5, y + tracks["outn"][1])
+        d.rect("met2", -OUT_X - TRUNK_WIDTH / 2, y + tracks["outp"][0], inner + half_width, y + tracks["outp"][1])
+        d.rect("met2", -inner - half_width, y + tracks["outn"][0], OUT_X + TRUNK_WIDTH / 2, y + tracks["outn"][1])
         if middle:
             d.rect("met2", -centre_width / 2, y + tracks["ibias"][0], centre_width / 2, y + tracks["ibias"][1])
         for x in (-VSS_X, VSS_X):
@@ -403,8 +417,8 @@ def dac_array(d, bottom):
     nets = ["vdd", "src0", "src1", "src2", "src3", "src4", "src5", "pbias"]
     names = {"5": "src5", "4": "src4", "3": "src3", "2": "src2", "1": "src1", "0": "src0",
              "R": "pbias", "d": "vdd"}
-    right_side = {"src5": 29.0, "src3": 29.8, "src1": 30.6, "pbias": PBIAS_X, "vdd": VDD_X}
-    left_side = {"src4": -29.0, "src2": -29.8, "src0": -30.6, "vdd": -VDD_X}
+    right_side = {"src5": 29.4, "src3": 30.2, "src1": 31.0, "pbias": PBIAS_X, "vdd": VDD_X}
+    left_side = {"src4": -29.4, "src2": -30.2, "src0": -31.0, "vdd": -VDD_X}
     y = bottom
     for pattern in [None] + ARRAY + [None]:
         height = UNIT["finger"] if pattern else 2.0
@@ -470,7 +484,7 @@ def dac_array(d, bottom):
 
 def switch_row(d, bottom, top_edge, left_side, right_side):
     """Steering pairs, outp on each pair's left, with the half unit. Returns the label points."""
-    channel = ["outp", "vdd", "outn", "srch", "src5", "src4", "src3", "src2", "src1", "src0", "pbias"]
+    channel = ["outp", "outn", "srch", "src5", "src4", "src3", "src2", "src1", "src0", "pbias"]
     y_row = bottom + 0.8 + 0.6 * len(channel)
     track = {net: y_row - 1.0 - 0.6 * index for index, net in enumerate(channel)}
     reach = {net: [] for net in channel}
@@ -491,10 +505,14 @@ def switch_row(d, bottom, top_edge, left_side, right_side):
     d.rect("met1", middle - 0.13, track["pbias"] - 0.15, middle + 0.13, y_row - 0.2)
     d.via("via1", middle, track["pbias"])
     reach["pbias"].append(middle)
-    for centre, net in zip(half["strips"], ["vdd", "srch"]):
-        d.rect("met1", centre - 0.13, track[net] - 0.15, centre + 0.13, y_row + 0.5)
-        d.via("via1", centre, track[net])
-        reach[net].append(centre)
+    supply, source = half["strips"]
+    d.rect("met1", source - 0.13, track["srch"] - 0.15, source + 0.13, y_row + 0.5)
+    d.via("via1", source, track["srch"])
+    reach["srch"].append(source)
+
+    # feed the half unit from the n tap above, so that no vdd track runs beside the outputs
+    tap_y = y_row + max(SWITCH_WIDTHS.values()) + 1.4
+    d.rect("met1", supply - 0.13, y_row + 0.5, supply + 0.13, tap_y + 0.29)
 
     # steering pairs, each strip down to its channel track, each gate up to its pin
     x = half["right"] + 1.2
@@ -529,13 +547,11 @@ def switch_row(d, bottom, top_edge, left_side, right_side):
     sides["outp"], sides["outn"] = -OUT_X, OUT_X
     for net in channel:
         xs = reach[net] + ([sides[net]] if net in sides else [])
-        if net == "vdd":
-            xs += [-VDD_X, VDD_X]
         d.hline("met2", min(xs) - 0.2, max(xs) + 0.2, track[net], 0.3)
-        for x in ([sides[net]] if net in sides else []) + ([-VDD_X] if net == "vdd" else []):
-            d.via("via2", x, track[net])
+        if net in sides:
+            d.via("via2", sides[net], track[net])
+
     # n tap above the pads, within 15 um of every steering device
-    tap_y = y_row + max(SWITCH_WIDTHS.values()) + 1.4
     tap_strip(d, -row_width / 2, tap_y, row_width / 2, "n")
     d.rect("met1", -VDD_X - 0.2, tap_y, VDD_X + 0.2, tap_y + 0.29)
     for x in (-VDD_X, VDD_X):
@@ -579,8 +595,8 @@ def main(path):
     d.via("via2", 0, link[1])
 
     # trunks and side lines on the third metal
-    d.vline("met3", -OUT_X, 8.0, track["outp"] + 0.3, 1.0)
-    d.vline("met3", OUT_X, 8.0, track["outn"] + 0.3, 1.0)
+    d.vline("met3", -OUT_X, 8.0, track["outp"] + 0.3, TRUNK_WIDTH)
+    d.vline("met3", OUT_X, 8.0, track["outn"] + 0.3, TRUNK_WIDTH)
     for x in (-VSS_X, VSS_X):
         d.vline("met3", x, 0.1, sink_top + 1.05, SUPPLY_WIDTH["vss"])
     for x in (-NBIAS_X, NBIAS_X):
