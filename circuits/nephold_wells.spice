@@ -15,17 +15,17 @@ XDswitchn welln vdd nephold_diode_pw2dn area=54.5 perim=30.6
 
 * model the follower p-wells
 * Each follower body is tied to its source. The drawn output stage gives each
-* follower a 23.83 x 12.68 um p-well, the 440 um nfet_01v8_lvt in 44 fingers of
+* follower a 22.01 x 12.07 um p-well, the 440 um nfet_01v8_lvt in 44 fingers of
 * 10 um with its tap ring. The extracted output stage carries the same junction
 * as linear capacitance from each output to vdd, so it is counted twice, which
 * errs toward a slower output.
-XDfollowerp outp vdd nephold_diode_pw2dn area=302.2 perim=73.02
-XDfollowern outn vdd nephold_diode_pw2dn area=302.2 perim=73.02
+XDfollowerp outp vdd nephold_diode_pw2dn area=265.7 perim=68.16
+XDfollowern outn vdd nephold_diode_pw2dn area=265.7 perim=68.16
 
 * model the deep n-wells over substrate
 * A switch's deep n-well is drawn 11.80 x 7.88 um. Both followers share one
-* deep n-well of 50.85 x 14.88 um in the drawn output stage.
+* deep n-well of 47.21 x 14.27 um in the drawn output stage.
 XDdeepswitchp vss vdd nephold_diode_ps2dn area=93.0 perim=39.4
 XDdeepswitchn vss vdd nephold_diode_ps2dn area=93.0 perim=39.4
-XDdeepfollowers vss vdd nephold_diode_ps2dn area=756.6 perim=131.5
+XDdeepfollowers vss vdd nephold_diode_ps2dn area=673.7 perim=122.96
 .ends nephold_wells

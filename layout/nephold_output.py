@@ -29,6 +29,9 @@ SWITCH = dict(l=0.15)
 SWITCH_WIDTHS = {"5": 8, "4": 4, "3": 2, "2": 1, "1": 1, "0": 1, "h": 1}
 
 SD = 0.33             # source and drain strip
+# Drains on an output are the narrowest strip that clears the gates from its contacts. Each
+# 0.05 um taken off a 0.33 um strip is a seventh less junction on the output.
+OUTPUT_DRAIN = 0.28
 ISLAND_GAP = 0.4
 NBIAS_X = 21.0        # centres of the lines on the third metal down each side
 VSS_X = 22.6
@@ -37,6 +40,11 @@ PBIAS_X = 28.6        # inside the DAC's source lines, clear of outn
 OUT_X = 32.6
 EDGE = 33.6           # half width of the cell
 TRUNK_WIDTH = 0.6
+SINK_OUT_X = 20.2     # the sinks' own output lines, up to the followers
+# follower well: diffusion to p tap, gate bar side, and p tap to the n-well
+TAP_GAP = 0.34
+TAP_GAP_BAR = 0.75
+WELL_GAP = 0.2
 
 # Each supply line carries about 1.6 mA, the sinks and reference or the followers and DAC.
 SUPPLY_WIDTH = dict(vss=1.2, vdd=1.0)
@@ -123,12 +131,14 @@ def strip_contacts(d, x, y0, y1, span=None):
     d.rect("met1", x - 0.13, li_bottom - 0.03, x + 0.13, li_top + 0.03)
 
 
-def fingers(d, x, y, height, length, count, channel, sd=SD, middle=None, implant=True, held=(), spans=None):
+def fingers(d, x, y, height, length, count, channel, sd=SD, middle=None, implant=True, held=(), spans=None,
+            widths=None):
     """Diffusion of count gates from (x, y), gates reaching down to a bar below.
 
-    spans, if given, maps a strip's index to the heights that its first metal covers.
-    Returns the strip centres, the gate edges and the right edge."""
-    widths = [sd] * (count + 1)
+    spans, if given, maps a strip's index to the heights that its first metal covers, and
+    widths, if given, lists every strip's width. Returns the strip centres, the gate edges and
+    the right edge."""
+    widths = list(widths) if widths else [sd] * (count + 1)
     if middle is not None:
         widths[1] = middle
     edges, left = [], x
@@ -179,10 +189,13 @@ def tie(d, x, y):
     d.via("via2", x, y)
 
 
-def tap_ring(d, x0, y0, x1, y1, kind, width=0.29):
-    # tap ring on li with its implant, first metal on the upright sides
+def tap_ring(d, x0, y0, x1, y1, kind, width=0.29, corner_cuts=True):
+    """Tap ring on li with its implant, first metal on the upright sides.
+
+    Without corner_cuts the corners carry no licon, so that two mirrored rings can share a side."""
     implant = "psdm" if kind == "p" else "nsdm"
-    sides = ((x0, y0, x1, y0 + width, 0.12, 0.06), (x0, y1 - width, x1, y1, 0.12, 0.06),
+    end = 0.12 if corner_cuts else width + 0.12
+    sides = ((x0, y0, x1, y0 + width, end, 0.06), (x0, y1 - width, x1, y1, end, 0.06),
              (x0, y0, x0 + width, y1, 0.06, width + 0.17), (x1 - width, y0, x1, y1, 0.06, width + 0.17))
     for bx0, by0, bx1, by1, margin_x, margin_y in sides:
         d.rect("tap", bx0, by0, bx1, by1)
@@ -217,20 +230,20 @@ def resistor(d, x, y):
 def follower(d, bottom):
     """The p follower, left of the centre line, in its p-well ring. Returns its well and gate pin."""
     hole_right = -0.495
-    ring_right = hole_right - 0.59
-    right = ring_right - 0.6
-    width = FOLLOWER["nf"] * FOLLOWER["l"] + (FOLLOWER["nf"] + 1) * SD
+    ring_right = hole_right - 0.29 - WELL_GAP
+    right = ring_right - TAP_GAP
+    widths = [OUTPUT_DRAIN if index % 2 else SD for index in range(FOLLOWER["nf"] + 1)]
+    width = FOLLOWER["nf"] * FOLLOWER["l"] + sum(widths)
     left = right - width
-    y = bottom + 1.1 + 0.59 + 0.9
+    y = bottom + 1.1 + 0.29 + WELL_GAP + TAP_GAP_BAR
 
     # Put first metal on each strip only under its own track, sources low and drains high. Full-length
     # strips side by side at the finger pitch put about 48 fF between each output and vdd.
-    out_track, vdd_track = (y + 0.5, y + 1.7), (y + 7.8, y + 9.0)
-    device = fingers(d, left, y, FOLLOWER["finger"], FOLLOWER["l"], FOLLOWER["nf"], "n",
+    out_track, vdd_track = (y + 0.5, y + 1.2), (y + 8.3, y + 9.0)
+    device = fingers(d, left, y, FOLLOWER["finger"], FOLLOWER["l"], FOLLOWER["nf"], "n", widths=widths,
                      spans=lambda index: vdd_track if index % 2 else out_track)
     d.rect("lvtn", left - 0.18, y - 0.18, device["right"] + 0.18, device["top"] + 0.18)
     bar = gate_bar(d, device["gates"][0][0], device["gates"][-1][1], y)
-    d.rect("met1", left - 0.45, bar - 0.16, device["gates"][0][0] + 0.1, bar + 0.16)
 
     # source strips to the output track, drains to the supply track
     for index, centre in enumerate(device["strips"]):
@@ -238,10 +251,11 @@ def follower(d, bottom):
         d.vias("via1", centre, low + 0.2, high - 0.2)
 
     # tie the p-well to the output, and ring the well with an n tap at vdd
-    ring = (left - 0.6, y - 0.9, ring_right, device["top"] + 0.6)
+    ring = (left - TAP_GAP, y - TAP_GAP_BAR, ring_right, device["top"] + TAP_GAP)
     tap_ring(d, ring[0] - 0.29, ring[1] - 0.29, ring[2] + 0.29, ring[3] + 0.29, "p")
-    hole = (ring[0] - 0.59, ring[1] - 0.59, ring[2] + 0.59, ring[3] + 0.59)
-    tap_ring(d, hole[0] - 0.64, hole[1] - 0.64, hole[2] + 0.64, hole[3] + 0.64, "n")
+    margin = 0.29 + WELL_GAP
+    hole = (ring[0] - margin, ring[1] - margin, ring[2] + margin, ring[3] + margin)
+    tap_ring(d, hole[0] - 0.64, hole[1] - 0.64, hole[2] + 0.64, hole[3] + 0.64, "n", corner_cuts=False)
     for x in (ring[0] - 0.145, ring[2] + 0.145):
         d.vias("via1", x, out_track[0] + 0.2, out_track[1] - 0.2)
     for x in (hole[0] - 0.495, hole[2] + 0.495):
@@ -251,10 +265,11 @@ def follower(d, bottom):
     d.vias("via2", -OUT_X, out_track[0] + 0.2, out_track[1] - 0.2)
     d.vias("via2", -VDD_X, vdd_track[0] + 0.2, vdd_track[1] - 0.2)
 
-    # take the gate out to the left edge on the second metal
-    d.via("via1", left - 0.3, bar)
-    d.hline("met2", -EDGE, left - 0.15, bar, 0.4)
-    return dict(hole=hole, hold=(-EDGE + 0.3, bar))
+    # take the gate out to the left edge on the second metal, over the rings
+    gate_via = device["gates"][0][0] + 0.2
+    d.via("via1", gate_via, bar)
+    d.hline("met2", -EDGE, gate_via + 0.15, bar, 0.4)
+    return dict(hole=hole, hold=(-EDGE + 0.3, bar), out=out_track)
 
 
 def follower_pair(d_left, d_right, bottom):
@@ -271,7 +286,7 @@ def follower_pair(d_left, d_right, bottom):
     d.rect("nwell", outer[0], hole[1], hole[0], hole[3])
     d.rect("nwell", hole[2], hole[1], -hole[2], hole[3])
     d.rect("nwell", -hole[0], hole[1], outer[2], hole[3])
-    return left["hold"], outer
+    return left["hold"], outer, left["out"]
 
 
 def tie_gate(d, strip, x0, x1, y):
@@ -286,17 +301,18 @@ def sink_rows(d, bottom):
 
     Returns the y of each row's bar and the top of the block."""
     pitch = SINK["finger"] + 1.8
-    half_width = 2 * SINK["pairs"] * SINK["l"] + (2 * SINK["pairs"] + 1) * SD + SINK["l"] + SD
+    strips = 2 * SINK["pairs"] + 2
+    half_width = (strips - 1) * SINK["l"] + strips * SD + SINK["pairs"] * (OUTPUT_DRAIN - SD)
     centre_width = 2 * DIODE["l"] + 3 * SD
     inner = centre_width / 2 + 0.5
-    # Run the outputs side by side at the foot of each row and vss above them. A vss track between
-    # them added more to each output than it took from their coupling.
+    # Run one output at the foot of each row and the other at its head, vss midway and clear of
+    # both. Side by side the outputs coupled 2.5 fF a row, and a close vss shield added more.
     bars = []
     for row in range(4):
         y = bottom + row * pitch
         tap_strip(d, -26.0, y - 1.2, 26.0, "p")
         first, second = ("outp", "outn") if row in (0, 3) else ("outn", "outp")
-        tracks = {first: (0.3, 0.9), second: (1.5, 2.1), "vss": (3.2, 4.2), "ibias": (5.0, 6.5)}
+        tracks = {first: (0.3, 0.9), "vss": (3.2, 4.2), "ibias": (5.0, 6.5), second: (7.0, 7.6)}
         d.rect("nsdm", -inner - half_width - 0.125, y - 0.125, inner + half_width + 0.125, y + SINK["finger"] + 0.125)
 
         # the two halves, a dummy gate at each outer end
@@ -312,8 +328,9 @@ def sink_rows(d, bottom):
             outer_index = 0 if side < 0 else count - 1
             spans = [(y + tracks[net][0], y + tracks[net][1]) for net in nets]
             spans[outer_index] = (y, y + tracks["vss"][1])
+            widths = [SD if net == "vss" else OUTPUT_DRAIN for net in nets]
             device = fingers(d, start, y, SINK["finger"], SINK["l"], 2 * SINK["pairs"] + 1, "n", implant=False,
-                             spans=spans.__getitem__)
+                             spans=spans.__getitem__, widths=widths)
             strips, gates = device["strips"], device["gates"]
             for centre, net in zip(strips, nets):
                 low, high = tracks[net]
@@ -345,15 +362,15 @@ def sink_rows(d, bottom):
 
         # row tracks to the trunks
         d.rect("met2", -VSS_X - 0.6, y + tracks["vss"][0], VSS_X + 0.6, y + tracks["vss"][1])
-        d.rect("met2", -OUT_X - TRUNK_WIDTH / 2, y + tracks["outp"][0], inner + half_width, y + tracks["outp"][1])
-        d.rect("met2", -inner - half_width, y + tracks["outn"][0], OUT_X + TRUNK_WIDTH / 2, y + tracks["outn"][1])
+        d.rect("met2", -SINK_OUT_X - TRUNK_WIDTH / 2, y + tracks["outp"][0], inner + half_width, y + tracks["outp"][1])
+        d.rect("met2", -inner - half_width, y + tracks["outn"][0], SINK_OUT_X + TRUNK_WIDTH / 2, y + tracks["outn"][1])
         if middle:
             d.rect("met2", -centre_width / 2, y + tracks["ibias"][0], centre_width / 2, y + tracks["ibias"][1])
         for x in (-VSS_X, VSS_X):
             d.vias("via2", x, y + tracks["vss"][0] + 0.2, y + tracks["vss"][1] - 0.2)
             tie(d, x, y - 1.055)
-        d.vias("via2", -OUT_X, y + tracks["outp"][0] + 0.2, y + tracks["outp"][1] - 0.2)
-        d.vias("via2", OUT_X, y + tracks["outn"][0] + 0.2, y + tracks["outn"][1] - 0.2)
+        d.vias("via2", -SINK_OUT_X, y + tracks["outp"][0] + 0.2, y + tracks["outp"][1] - 0.2)
+        d.vias("via2", SINK_OUT_X, y + tracks["outn"][0] + 0.2, y + tracks["outn"][1] - 0.2)
     top = bottom + 3 * pitch + SINK["finger"]
     tap_strip(d, -26.0, top + 0.6, 26.0, "p")
     for x in (-VSS_X, VSS_X):
@@ -484,9 +501,11 @@ def dac_array(d, bottom):
 
 def switch_row(d, bottom, top_edge, left_side, right_side):
     """Steering pairs, outp on each pair's left, with the half unit. Returns the label points."""
-    channel = ["outp", "outn", "srch", "src5", "src4", "src3", "src2", "src1", "src0", "pbias"]
+    # leave one track empty between the outputs
+    channel = ["outp", "", "outn", "srch", "src5", "src4", "src3", "src2", "src1", "src0", "pbias"]
     y_row = bottom + 0.8 + 0.6 * len(channel)
     track = {net: y_row - 1.0 - 0.6 * index for index, net in enumerate(channel)}
+    channel.remove("")
     reach = {net: [] for net in channel}
     labels = {}
 
@@ -584,7 +603,7 @@ def main(path):
     # stack the blocks from the bottom
     nbias_line, link = bias_row(d, 1.5)
     bars, sink_top = sink_rows(d, 9.5)
-    hold, well = follower_pair(d, mirrored, sink_top + 2.6)
+    hold, well, out_track = follower_pair(d, mirrored, sink_top + 2.6)
     array_top, left_side, right_side = dac_array(d, well[3] + 4.6 + 1.6)
     top_edge = array_top + 18.0
     labels, track, switch_tap = switch_row(d, array_top, top_edge, left_side, right_side)
@@ -594,9 +613,14 @@ def main(path):
     d.hline("met2", link[0] - 0.2, 0.2, link[1], 0.32)
     d.via("via2", 0, link[1])
 
-    # trunks and side lines on the third metal
-    d.vline("met3", -OUT_X, 8.0, track["outp"] + 0.3, TRUNK_WIDTH)
-    d.vline("met3", OUT_X, 8.0, track["outn"] + 0.3, TRUNK_WIDTH)
+    # sinks' output lines up to the followers, then the trunks to the steering pairs
+    for x in (-SINK_OUT_X, SINK_OUT_X):
+        d.vline("met3", x, bars[0] + 0.5, out_track[1], TRUNK_WIDTH)
+        d.vias("via2", x, out_track[0] + 0.2, out_track[1] - 0.2)
+    d.vline("met3", -OUT_X, out_track[0], track["outp"] + 0.3, TRUNK_WIDTH)
+    d.vline("met3", OUT_X, out_track[0], track["outn"] + 0.3, TRUNK_WIDTH)
+
+    # supply and bias lines on the third metal
     for x in (-VSS_X, VSS_X):
         d.vline("met3", x, 0.1, sink_top + 1.05, SUPPLY_WIDTH["vss"])
     for x in (-NBIAS_X, NBIAS_X):
@@ -610,8 +634,8 @@ def main(path):
     # label every port, and nbias for probing
     d.label("met2", "holdp", hold[0], hold[1])
     mirrored.label("met2", "holdn", hold[0], hold[1])
-    d.label("met3", "outp", -OUT_X, 20.0)
-    d.label("met3", "outn", OUT_X, 20.0)
+    d.label("met3", "outp", -SINK_OUT_X, 20.0)
+    d.label("met3", "outn", SINK_OUT_X, 20.0)
     d.label("met3", "ibias", 0, link[1] + 1.0)
     d.label("met3", "pbias", PBIAS_X, 6.0)
     d.label("met3", "nbias", -NBIAS_X, bars[1])
