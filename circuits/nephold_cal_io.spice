@@ -8,10 +8,10 @@ Asense [clk rst_n hold_cmp] [clk_d rst_n_d hold_cmp_d] nephold_cal_sense
 .model nephold_cal_sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
 
 * sense the decision where the synthesised flops take it
-* The routed logic at its slow corner needs dec 1.22 ns before the falling edge that reads
-* it (input path and setup less the clock tree, flow's timing of the decision path). The
-* bridge delays dec by that much more than clk, so a decision that arrives later is read
-* stale, as it would be on silicon.
+* The routed logic at its slow corner needs dec 1.17 to 1.22 ns before the falling edge that
+* reads it (input path and setup less the clock tree, in the flow's timing of the decision
+* path over the routed runs). The bridge delays dec by 1.22 ns more than clk, so a decision
+* that arrives later is read stale, as it would be on silicon.
 Asense_dec [dec] [dec_d] nephold_cal_sense_dec
 .model nephold_cal_sense_dec adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1.24n fall_delay=1.24n
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and a second set of cases came from a later reading of the plan. The rows L1 to L8 come from the review of the first landing, which reran it on a scratch copy. The rows T1 to T6 come from the review of the third landing ("Design review of the architecture plan", section Review of the third landing). T1, T2 and T6 are fixed, T3 is measured and misses in one seed with its flat step out of reach, and T3, T4 and T5 stay listed in ``signoff/pending``. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A run marked *run* was made on the schematic, or on the extracted core where the row says so, at the corner named; *not yet run* means the covering part is not built, and it is then listed in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, and a second set of cases came from a later reading of the plan. The rows L1 to L8 come from the review of the first landing, which reran it on a scratch copy. The rows T1 to T6 come from the review of the third landing, and U1 to U8 from the review of the fourth landing ("Design review of the architecture plan", sections Review of the third landing and Review of the fourth landing). T1, T2 and T6 are fixed, T3 is measured and misses in one seed with its flat step out of reach, and T3, T4 and T5 stay listed in ``signoff/pending``. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A run marked *run* was made on the schematic, or on the extracted core where the row says so, at the corner named; *not yet run* means the covering part is not built, and it is then listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,43 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - moderate
      - The offset bench adds seeded noise at each decision while calibrating: the lane's output noise at the comparator's inputs and the comparator's own noise as a current into its first-stage drains, sized from the comparator bench, which takes each device's channel noise at its gm over the decision (0.34 to 0.44 mV at the hold nodes over the corners). Bit 0 of each search takes the majority of three decisions.
      - rows offset_typical, offset_corners, output_offset_typical and output_offset_corners, run with the noise; printed row comparator_noise
+   * - U1
+     - The logic's constraint put the comparator's decision 2.8 ns after the rising edge, while dec crossed vdd/2 up to 3.13 ns after it at tt and 3.50 ns at ss_cold, and the cosimulation read dec at the edge with no setup.
+     - serious
+     - The search runs on the falling edge and reads each decision on the next sampling edge, a full cycle after the one that launched it. Each bit waits one clock for its first decision. The offset bench prints the latest and earliest arrival of dec after the sampling edge, the SDC takes 2.0 and 0.5 ns from those figures with about 0.5 ns of margin, and the cosimulation delays dec by the routed logic's input path and setup at its slow corner (1.22 ns), so a late decision is read stale as it would be on silicon.
+     - rows decision_arrival_typical, decision_arrival_corners, decision_earliest_typical and decision_earliest_corners (run: datasheet run, latest 1.34, 1.83, 1.72 and 1.08 ns at tt, ss_cold, ss_hot and ff_cold, earliest 0.90 ns at ff_cold); flow rows on the new constraint (run: datasheet run, 0 route violations, setup slack 0.094 ns, hold slack 0.204 ns, and 0.53 ns of setup slack on the decision path itself)
+   * - U2
+     - The recalibration rule (15 °C) came from the largest drift over five seeds near midscale, while the drift grows with the offset that the code cancels.
+     - serious
+     - The drift bench trims the lane away from midscale with an input offset held through both transients, and ``make drift-reach`` gives the drift against the code's distance from midscale over the trim's reach. The datasheet states the rule against that distance, and the lane's code is at the ports trim[5:0]. A step that tracks the follower's gm over temperature remains the real fix (T3).
+     - row output_offset_after_temperature_far at ±30 mV (run: datasheet run, 6.78 to 9.99 mV), listed; ``make drift-reach`` (run, recorded in ``runs/drift_reach.txt``: 0.66 mV a code from midscale over 0 to 85 °C at ss_cold and 0.47 mV from 85 to 0 °C at ss_hot)
+   * - U3
+     - Every SFDR row ran at midscale. Lanes trimmed about 8 codes away read 65.0 and 64.6 dB at the hold nodes at ss_hot with 45 µA.
+     - serious
+     - Open. The sfdr bench offsets the inputs during calibration only, which trims the lane away from midscale, and prints the code found. The drawn output stage then moved the hold nodes further (T1's mechanism with about a fifth more output load), and its redraw with shorter output runs recovered part of it. A sink stronger at the start of track, or less load on the outputs after calibration, is still to be tried.
+     - rows hold_sfdr_trimmed, sfdr_trimmed and the printed trim_code_trimmed (run: datasheet run, hold nodes 62.5 and 63.1 dB at codes 39 and 24, outputs 66.3 and 67.0 dB; the hold nodes are listed in ``signoff/pending``)
+   * - U4
+     - The model bench wrote the comparator's trim step from a typed-in table.
+     - moderate
+     - The model bench simulates the comparator's trim at codes 0 and 63 by bisection at each corner (``benches/model_comparator.sp``) and writes the mean step times the follower gain that it measures.
+     - model bench (run: datasheet run, comparator step 0.570, 0.611, 0.776 and 0.447 mV at the hold nodes at tt, ss_cold, ss_hot and ff_cold)
+   * - U5
+     - Bits 1 and 2 of each search were decided once, with the comparator's step about one rms of its noise.
+     - moderate
+     - Bits 2, 1 and 0 of both searches take the majority of three decisions, and done rises 38 clocks after the release. The sfdr bench's sine starts at clock 70. The record of 20 noise draws on each of the three worst parts is not made yet.
+     - offset rows with seeded decision noise (run: datasheet run, decision −1.7 to 2.1 mV and outputs −1.50 to 2.63 mV over the 35 seeds); the noise-draw record is listed in ``signoff/pending``
+   * - U6
+     - SFDR was shown only at a 1.0 V input common mode.
+     - moderate
+     - Rows at 0.95 and 1.05 V at every corner, with the sink headroom and the hold nodes printed there.
+     - rows sfdr_common_mode, sink_headroom_common_mode and hold_sfdr_common_mode (run: datasheet run, SFDR at least 62.1 dB at every corner at both ends, sink headroom 0.164 V at ss_cold and 0.95 V)
+   * - U7
+     - The datasheet and README gave figures from six runs on five commits.
+     - moderate
+     - Every figure and plot now comes from the datasheet run, one ``signoff run`` of each configuration on one commit, or from a make target's record.
+     - ``make datasheet-plots`` on that run, ``runs/datasheet_rows.md``
+   * - U8
+     - CI took far longer than aimed at, and on a shared machine runs passed their time-outs.
+     - moderate
+     - The comparator bench's noise envelopes are zero outside the decision, its stairs are 24 clocks, and it costs about 7 min of CPU at tt against 19 min before. The offset bench's fine ramp spans ±4 mV, which pays for the longer calibration. ``.ci/run`` prints each configuration's time.
+     - ``.ci/run``'s printed times (run: the datasheet run of the lane took 77 min on a machine shared with other simulations; see the CI log for times on a machine of its own)

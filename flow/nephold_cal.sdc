@@ -11,9 +11,10 @@ set_load 0.01 [all_outputs]
 # Comparator decision
 # dec is launched by the sampling edge, the fall of clk, and is read by the
 # search on the next fall. The offset bench holds its arrival between 0.5 and
-# 2.0 ns after that edge at every corner (rows decision_arrival and
-# decision_earliest), about 0.5 ns over the latest decision that it measured.
-set_input_delay -clock clk -clock_fall -max 2.0 [get_ports dec]
+# 2.3 ns after that edge at every corner (rows decision_arrival and
+# decision_earliest), about 0.45 ns over the latest decision that it measured
+# with the drawn clock block, 1.83 ns at ss_cold.
+set_input_delay -clock clk -clock_fall -max 2.3 [get_ports dec]
 set_input_delay -clock clk -clock_fall -min 0.5 [get_ports dec]
 
 # Reset and test inputs

@@ -65,6 +65,7 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - `alter @source_$name[pwl] = [...]` with the source's name built from a control variable left the source unchanged without an error. `alter source_$name pwl = [...]` works.
 - The comparator's noise at first held each device's drain noise at its gm averaged over the decision, from the strobe's rise on. It read 0.68 mV at the hold nodes at tt, because the latch devices' noise then entered while they were still off and their nodes most sensitive. The bench now takes each device's gm(t) over one noiseless period and repeats it (0.41 mV at tt).
 - A noise run of the comparator alone costs about 13 min of CPU, mostly in the 10 ps noise steps, and the bisections first took as long again with two strobes each. They now read the first strobe (0.14 mV from the second at tt).
+- To cut the comparator bench's cost, its noise envelopes are zero outside 2.2 to 3.4 ns of each period, so they set no breakpoints there, and its stairs are 24 clocks instead of 50: 7 min 10 s of CPU at tt against 18 min 44 s, with the trim reach unchanged (17.988 mV) and the noise 410.8 against 392.8 µV, within the fit's standard error of about 60 µV, which the bench now prints. A 20 ps noise grid read 307.9 µV and was dropped, and envelope points placed on the random source's instants stopped the transient with a time step too small (`signoff sim` of the comparator bench at tt).
 - `signoff sim` of the offset bench at tt without `--samples` runs all 20 seeds and the nominal deck as well, and takes no `--samples 1`. Take two samples for a single look.
 ## Model, logic and flow
 
@@ -101,7 +102,10 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Magic extracts every finger as a device of its own, 376 in the output stage, and an sfdr run at tt had taken more than twice the CPU of the schematic before it was stopped. `scripts/reduce_extraction.py` merges the fingers of each device back (28 transistors, 77 shorted dummies dropped, every capacitor kept), and the lane simulates that netlist through the cell's `extracted` key: 357 s of CPU for the sfdr run at tt (`signoff sim` on commit af0dc34).
 - The extracted output stage has no sink device that a deck can name. The operating-point checks hold the sinks' shared gate within 3 mV of the transient instead of each sink's current within 5 %, since the sinks run at 13 to 15 per volt of gm over current (gm/ID tables), with the drains already held by the output check.
 - With the output stage and the clock block drawn, device stress at ss_hot read 1.952 V on cmp_en. In the clock block clk ran on the track beside cmp_en for about 70 µm, and its 40 ps edges coupled 6.2 fF into that net. clk now runs on the top track, two empty tracks clear of the rest (1.25 fF to cmp_en), and stress at ss_hot reads 1.815 V (`signoff sim` of sfdr at ss_hot, 45 µA, on scratch netlists of commit fb5d597).
-- The drawn output stage took the hold nodes at ss_hot with 45 µA from 76.3 dB with its schematic to 61.3 dB (outputs 77.3 and 64.4 dB). Its extraction put about 200 fF of each output's capacitance on the supplies (135 fF to vdd, which includes the follower well's junction that nephold_wells also carries, and 65 fF to vss), about a fifth of the load that a follower slews on a falling step. With those capacitors deleted from the netlist the hold nodes read 70.9 dB, and with the 30 fF from each output to nbias deleted instead, 61.4 dB (`signoff sim` of sfdr at ss_hot, 45 µA, on scratch copies of the netlist of commit fb5d597). The output stage is being redrawn with shorter output runs and no supply shields beside them.
+- The drawn output stage took the hold nodes at ss_hot with 45 µA from 76.3 dB with its schematic to 61.3 dB (outputs 77.3 and 64.4 dB). Its extraction put about 200 fF of each output's capacitance on the supplies (135 fF to vdd, which includes the follower well's junction that nephold_wells also carries, and 65 fF to vss), about a fifth of the load that a follower slews on a falling step. With those capacitors deleted from the netlist the hold nodes read 70.9 dB, and with the 30 fF from each output to nbias deleted instead, 61.4 dB (`signoff sim` of sfdr at ss_hot, 45 µA, on scratch copies of the netlist of commit fb5d597). Most of it was not the long output runs, which cost about 0.1 fF a micrometre, but first-metal strips along the full length of the follower's fingers beside its vdd strips (about 48 fF), 1.2 µm output tracks with a vss track between them in every sink row, and pbias 0.5 µm from outn alone (10.6 fF). First metal now covers each strip only under its own track, each sink row takes one output at its foot and the other at its head, the sinks' outputs rise on third metal straight to the followers, and pbias moved clear. The outputs then carry 72 fF to vdd, 24 fF to vss and 4 fF to each other, and the hold nodes read 68.6 dB at ss_hot with 45 µA (`signoff sim` on the layout of commit 1ab174c). Counting the follower well's junction once instead of twice gave 70.3 dB in a diagnostic run, and the rest is in the devices' own strips.
 - In the output stage's first layout a dummy PMOS with its gate on pbias counted as a device in LVS, nbias was shorted to vss under the link resistor, adjacent sink rows coupled outp to outn by 22 fF, and nephold_wells could not be listed as a cell with no layout in a configuration of kind analog. Dummies now hold their gates at their own supply, the vss track stops at the mirror, a track runs between the outputs in every sink row (10.6 fF), and the output bench includes the wells' file.
 - In the clock block's first layout, with one n-well and 70 µm tracks, dly1 carried 15 fF and late 16 fF, and phi_b rose 676 ps after the clock's fall at tt. Each stage now faces its pair across an n-well edge, and the weak nets run on low tracks (592 ps). The drawn phi_b still rises 333 to 510 ps after a switch turns off, against the 100 to 300 ps of the block's budget, and body_phase_gap holds at 257 to 439 ps. With t_pre routed across the row, phi_tb rose only 7 ps after phi_t fell at tt, and the t_pre inverter now sits beside the phi_t driver (28.6 ps).
 - At the kit's sf corner with 1.71 V and 0 °C, phi_t rises 0.8 ps before phi_tb falls at the start of track, because phi_tb's path has two NMOS-driven transitions there and phi_t's one (`make phase-order`, `runs/phase_order.txt`). Weakening the t_pre pull-down would fix it without touching the sampling edge, and it is listed.
+- In the redrawn output stage the sinks' vss track first sat over the bias diode's fingers, which cut its strips off from vss and failed LVS, and the tighter follower wells left the mirrored followers' shared n-tap ring with contact rows out of line at the centre (licon spacing). The vss track moved below the diode's fingers, and the ring's horizontal sides leave their corners without contacts.
+- The drawn comparator decides in about 1.5 ns after the strobe at ss_hot, against about 0.4 ns on its schematic near the threshold, because its row-and-track floorplan puts 64 fF on each integrating node, 55 fF on each latch output and 16 to 24 fF on the set-reset nodes. Late decisions are misread when the set-reset latch starts in the other state, so its own search fails at ss_hot and at ss_cold in two of five samples (`signoff run` of its configuration). Unequal wiring on its two sides first put its offset beyond its own trim, and strobe spines off the centre line gave 13.9 mV before trim; mirrored equal tracks and split strobe inverters brought it to 0.87 mV. The lane keeps the comparator's schematic until a compact floorplan with the latch over the pair's drains is drawn.
+
