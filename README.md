@@ -74,7 +74,7 @@ Each drawn cell is signed off alone by its own configuration in the same run:
 | nephold_core | 3608 µm² | core_feedthrough ≤ −50 dB | SIGNOFF PASS, both planted faults caught |
 | nephold_output | 9157 µm² | output_sink_headroom 0.2306 V at ss_cold (≥ 0.2 V) | SIGNOFF PASS |
 | nephold_clocks | 921 µm² | body_phase_gap 257 to 439 ps (≥ 0 ps) | SIGNOFF PASS |
-| nephold_comparator | 5517 µm² | comparator_offset_after_trim 0.12 to 0.39 mV at tt (≤ 3 mV) | its project row at the other corners unmet, listed |
+| nephold_comparator | 5517 µm² | comparator_offset_after_trim 0.12 to 0.39 mV at tt (≤ 3 mV, `signoff run` of its configuration on commit 2a83c26; its runs timed out in the datasheet run on a machine shared with the lane's) | its project row at the other corners unmet, listed |
 
 Each is clean in Magic's and the kit's KLayout DRC and matches in netgen LVS. The whole lane as drawn cells is about 22800 µm² with the logic's 60 µm die, before the cells are placed together.
 
