@@ -112,7 +112,7 @@ The kit's pw2dn and ps2dn cards cannot be used as they are in ngspice, because t
 | trim[5:0] | out | digital | the lane's trim code, 32 at midscale, for the recalibration rule of the datasheet |
 | vdd, vss | supply | 1.71 to 1.89 V | one supply |
 
-After the supply and ibias come up, rst_n must stay low for at least 125 ns, so that nbias and pbias have settled within 0.5 % before the search starts (startup bench, 103.6 ns at ss_hot). Every bench releases reset at 125 ns.
+After the supply and ibias come up, rst_n must stay low for at least 125 ns, so that nbias and pbias have settled within 0.5 % before the search starts (startup bench, 113.5 ns at ss_hot in the datasheet run). Every bench releases reset at 125 ns.
 
 The block does not short its inputs during calibration. You must hold vinp and vinn equal, at 1.0 V, from before rst_n is released until done rises. Live data at the inputs during the search sets an arbitrary trim code.
 

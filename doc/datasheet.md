@@ -134,7 +134,7 @@ The rows above hold at the testbench's nominal conditions: ibias of 50 µA, an i
 
 The lane's step is the DAC unit over the follower's gm, and it grows with temperature, so a code found at one temperature and read at another keeps part of the offset that it cancelled. The drift is about proportional to the code's distance from midscale, which you can read at trim[5:0]. `make drift-reach` (`runs/drift_reach.txt`, drift bench with the lane trimmed by −40 to +40 mV, no mismatch) gives 0.66 mV for each code from midscale over a change from 0 to 85 °C at ss_cold and 0.47 mV from 85 to 0 °C at ss_hot. Keeping 1.5 mV of the 3 mV for the offset that a lane keeps after trim, recalibrate when the die temperature has moved since the last calibration by more than:
 
-| Code's distance from midscale (|trim − 32|) | Recalibrate within |
+| Code's distance from midscale, trim − 32 in magnitude | Recalibrate within |
 |---|---|
 | 2 or less | no limit over 0 to 85 °C |
 | 4 | 46 °C |
